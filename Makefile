@@ -1,0 +1,35 @@
+# Amtrell top Makefile -- read the targets as a checklist.
+#   make            characterise every block at typical, write the datasheets
+#   make test       the CI form: short benches, corners, MC, faults, DRC/LVS
+#   make help       list targets
+# The shell's default kit is another one: pin ours here, for every recipe.
+export PDK_ROOT := /opt/pdk
+export PDK      := ihp-sg13g2
+ROOT            := $(CURDIR)
+BUILD           := $(ROOT)/build
+export TCLLIBPATH := $(ROOT)/tcl
+TCLSH           := tclsh
+
+.DEFAULT_GOAL := all
+.PHONY: all test help clean
+
+# Blocks and shared parts add themselves to these lists in their block.mk.
+ALL_TARGETS  :=
+TEST_TARGETS :=
+HELP_LINES   :=
+
+include mk/tools.mk
+include mk/spec.mk
+include mk/analysis.mk
+include $(sort $(wildcard blocks/*/block.mk))
+
+all: tools $(ALL_TARGETS)   ## characterise every block at typical, write datasheets
+test: tools $(TEST_TARGETS) ## CI form: every check that must pass on a landing
+	@echo "make test: all checks passed"
+
+help:
+	@echo "Amtrell targets:"
+	@grep -hE '^[a-zA-Z0-9_.-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([^:]+):.*## (.*)/  \1\t\2/' | expand -t 24
+
+clean:  ## remove build/
+	rm -rf $(BUILD)

@@ -1,0 +1,10 @@
+# amtrell -- shared Tcl for benches, analysis scripts and the spec checker.
+#   ngspice::*  run decks (one or many in parallel), parse RESULT lines
+#   corners::*  model-library lines and corner labels
+#   spec::*     read spec/amtrell_spec.yaml (the single source of every limit)
+package provide amtrell 1.0
+namespace eval ::amtrell {}
+set ::amtrell::root [file normalize [file join [file dirname [info script]] ..]]
+foreach f {ngspice.tcl corners.tcl spec.tcl} {
+    source [file join $::amtrell::root tcl $f]
+}
