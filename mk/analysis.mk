@@ -1,0 +1,1 @@
+# Milestone 1 hand analysis (Tcl driving ngspice).

@@ -1,0 +1,1 @@
+# Specification table and its checker (filled in by milestone 1).
