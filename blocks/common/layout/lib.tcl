@@ -1,0 +1,338 @@
+# Amtrell shared layout library (Magic Tcl), sourced by every layout script.
+# All coordinates are microns on the 5 nm grid; every proc paints into the
+# cell being edited (test cells are flat), so what Magic extracts is what it
+# writes to GDS.  Magic draws contacts and vias as areas and cuts them on
+# GDS output; metal around them is painted here with the rule enclosures.
+#
+#   primitives  amt::rect amt::clear amt::poly amt::pin amt::text amt::via
+#   taps        amt::ptap amt::ntap amt::ring
+#   devices     amt::npn amt::rppd amt::hvmos amt::cmim
+#   pair        amt::npn_pair (common-centroid, dummies, closed tap ring, loads)
+#
+# npn13G2 follows the kit's reference drawing (the KLayout SG13_dev PCell);
+# the rest follows the SG13G2 layout rules.  It needs the patched tech copy
+# (techpatch.tcl); blocks/common/doc/kit_workarounds.md says why.
+
+namespace eval amt {
+    variable bars {}        ;# bar contacts of the cell being drawn
+}
+
+proc amt::g {v} { expr {round($v * 200.0) / 200.0} }   ;# snap to 5 nm
+proc amt::um {v} { return "[amt::g $v]um" }
+
+# Paint a rectangle (any corner order).
+proc amt::rect {type x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [amt::um $x1] [amt::um $y1] [amt::um $x2] [amt::um $y2]
+    paint $type
+}
+proc amt::clear {type x1 y1 x2 y2} {
+    box values [amt::um $x1] [amt::um $y1] [amt::um $x2] [amt::um $y2]
+    erase $type
+}
+
+# Polygon from a flat list of x y pairs, shifted by dx dy.
+proc amt::poly {type dx dy pts} {
+    set p {}
+    foreach {x y} $pts { lappend p [amt::um [expr {$x + $dx}]] [amt::um [expr {$y + $dy}]] }
+    polygon $type {*}$p
+}
+
+# A port label over a rectangle on a conducting type (pin shapes in GDS).
+proc amt::pin {name type x1 y1 x2 y2} {
+    box values [amt::um $x1] [amt::um $y1] [amt::um $x2] [amt::um $y2]
+    label $name c $type
+    select area label
+    port make
+    select clear
+}
+
+# A text on the TEXT layer (63/0, via the 'comment' type): recognition
+# labels the KLayout DRC deck needs (npn13G2, E), no electrical meaning.
+proc amt::text {name x y} {
+    box values [amt::um $x] [amt::um $y] [amt::um $x] [amt::um $y]
+    label $name c comment
+    select area label
+    setlabel sticky 1
+    setlabel layer comment
+    select clear
+}
+
+# ---------------------------------------------------------------- vias
+# One via (via1, via2, ...) centred at xc yc.  Magic cuts 0.19 squares out
+# of a via area with a 5 nm border, so the area is 0.20 x 0.20.
+proc amt::via {type xc yc} {
+    amt::rect $type [expr {$xc-0.1}] [expr {$yc-0.1}] [expr {$xc+0.1}] [expr {$yc+0.1}]
+}
+
+# ---------------------------------------------------------------- taps
+# Tap strips: p+ (substrate) or n+ (in an n-well) diffusion given by the
+# rectangle, contact area 0.07 inside it, metal1 0.05 around the contacts.
+proc amt::ptap {x1 y1 x2 y2} {
+    amt::tapstrip psd psc $x1 $y1 $x2 $y2
+}
+proc amt::ntap {x1 y1 x2 y2} {
+    amt::tapstrip nsd nsc $x1 $y1 $x2 $y2
+}
+proc amt::tapstrip {dtype ctype x1 y1 x2 y2} {
+    amt::rect $dtype $x1 $y1 $x2 $y2
+    amt::rect $ctype [expr {$x1+0.07}] [expr {$y1+0.07}] [expr {$x2-0.07}] [expr {$y2-0.07}]
+    amt::rect m1 [expr {$x1+0.02}] [expr {$y1+0.02}] [expr {$x2-0.02}] [expr {$y2-0.02}]
+}
+
+# Closed contacted tap ring (ptap: substrate, ntap: n-well) around the inner
+# edge box x1 y1 x2 y2, width w.  Returns the outer box.
+proc amt::ring {x1 y1 x2 y2 {w 0.5} {kind ptap}} {
+    set X1 [expr {$x1-$w}]; set Y1 [expr {$y1-$w}]
+    set X2 [expr {$x2+$w}]; set Y2 [expr {$y2+$w}]
+    amt::$kind $X1 $Y1 $X2 $y1
+    amt::$kind $X1 $y2 $X2 $Y2
+    amt::$kind $X1 $Y1 $x1 $Y2
+    amt::$kind $x2 $Y1 $X2 $Y2
+    list $X1 $Y1 $X2 $Y2
+}
+
+# ---------------------------------------------------------------- npn13G2
+# One npn13G2 with nx emitters (pitch 1.85), first emitter centre at x0 y0.
+# Collector below, base above the emitter (the kit Magic orientation).
+# Returns a dict of terminal rectangles:
+#   c  metal1 collector strip,  b  metal1 base strip,
+#   e  metal2 emitter plate,    trans  the TRANS box written to GDS.
+proc amt::npn {x0 y0 {nx 1}} {
+    set s 1.85
+    set dx [expr {$s * ($nx - 1)}]
+    for {set i 0} {$i < $nx} {incr i} {
+        set x [expr {$x0 + $i*$s}]
+        amt::npn_emitter $x $y0
+    }
+    set xl [expr {$x0 - 0.925}]; set xr [expr {$x0 + $dx + 0.925}]
+    # collector metal1, base metal1 and emitter metal2 span all emitters
+    amt::rect m1 $xl [expr {$y0-1.25}] $xr [expr {$y0-1.01}]
+    amt::rect m1 [expr {$xl-0.05}] [expr {$y0+1.02}] [expr {$xr+0.05}] [expr {$y0+1.26}]
+    amt::rect m2 $xl [expr {$y0-0.77}] $xr [expr {$y0+0.785}]
+    # recognition texts for the DRC deck (inside TRANS, E over the M2 pin)
+    amt::text npn13G2 [expr {$x0 + $dx/2}] [expr {$y0+2.3}]
+    dict create \
+        c [list $xl [expr {$y0-1.25}] $xr [expr {$y0-1.01}]] \
+        b [list [expr {$xl-0.05}] [expr {$y0+1.02}] [expr {$xr+0.05}] [expr {$y0+1.26}]] \
+        e [list $xl [expr {$y0-0.77}] $xr [expr {$y0+0.785}]] \
+        trans [list [expr {$x0-2.45}] [expr {$y0-2.865}] [expr {$x0+$dx+2.45}] [expr {$y0+2.865}]]
+}
+
+# One emitter finger of npn13G2 (fixed geometry: emitter 0.07 x 0.90).
+proc amt::npn_emitter {x y} {
+    amt::rect m1 [expr {$x-0.35}] [expr {$y-0.77}] [expr {$x+0.35}] [expr {$y+0.785}]
+    amt::rect via1 [expr {$x-0.305}] [expr {$y-0.705}] [expr {$x+0.305}] [expr {$y+0.725}]
+    amt::rect pwell [expr {$x-1.055}] [expr {$y-1.41}] [expr {$x+1.055}] [expr {$y-0.85}]
+    amt::rect ndiff [expr {$x-0.925}] [expr {$y-1.28}] [expr {$x+0.925}] [expr {$y-0.98}]
+    amt::rect ndc [expr {$x-0.825}] [expr {$y-1.21}] [expr {$x+0.825}] [expr {$y-1.05}]
+    amt::rect pbc [expr {$x-0.76}] [expr {$y+1.06}] [expr {$x+0.76}] [expr {$y+1.22}]
+    amt::poly nemitter $x $y {-0.925 -0.98 0.925 -0.98 0.925 0.62 0.445 0.62 \
+        0.235 0.83 -0.235 0.83 -0.445 0.62 -0.925 0.62}
+    amt::poly pbase $x $y {-1.015 2.47 -1.015 0.86 -0.595 0.44 -0.595 -0.73 \
+        -0.345 -0.98 0.345 -0.98 0.595 -0.73 0.595 0.44 1.015 0.86 1.015 2.47}
+    amt::rect gec [expr {$x-0.035}] [expr {$y-0.45}] [expr {$x+0.035}] [expr {$y+0.45}]
+}
+
+# ---------------------------------------------------------------- rppd
+# Bar contacts: Magic writes a contact area as square cuts unless the cell
+# carries the MASKHINTS_CONTBAR property over it; collect those rectangles.
+# (Magic does not read the property back, so the list is kept here; gen.tcl
+# clears it for each new cell.)
+proc amt::contbar {x1 y1 x2 y2} {
+    variable bars
+    lappend bars [amt::g $x1] [amt::g $y1] [amt::g $x2] [amt::g $y2]
+    property MASKHINTS_CONTBAR $bars
+}
+
+# Unsalicided p+ poly resistor, body width w, leg length l, b = 0 or 1
+# bends (two legs 0.18 apart joined at the top by a w-wide bend, as in the
+# kit's drawing; the model's l is the leg length).  Lower-left corner of the
+# first leg's body at x y.  Returns a dict with the metal1 rectangles of the
+# two terminals (p: first leg, m: other end) and the outline.
+proc amt::rppd {x y w l {b 0}} {
+    # two or more bends put a bottom bend beside the first head: the kit's
+    # drawing then reshapes the legs (not done here, see the report)
+    if {$b ni {0 1}} { error "amt::rppd: bends b=$b not supported (0 or 1)" }
+    set x2 [expr {$x + $b*($w + 0.18)}]          ;# second leg (or the same)
+    amt::rect pres $x $y [expr {$x+$w}] [expr {$y+$l}]
+    if {$b} {
+        amt::rect pres $x2 $y [expr {$x2+$w}] [expr {$y+$l}]
+        amt::rect pres $x [expr {$y+$l}] [expr {$x2+$w}] [expr {$y+$l+$w}]
+    }
+    set p [amt::rppd_head $x [expr {$x+$w}] $y 0]
+    set m [amt::rppd_head $x2 [expr {$x2+$w}] [expr {$b ? $y : $y+$l}] [expr {!$b}]]
+    set top [expr {$y + $l + ($b ? max($w, 0.43) : 0.43)}]
+    dict create p $p m $m box [list $x [expr {$y-0.43}] [expr {$x2+$w}] $top]
+}
+
+# Contact head at the end of a leg (edge y0, pointing down or up).
+proc amt::rppd_head {xl xr y0 up} {
+    set s [expr {$up ? 1 : -1}]
+    amt::rect poly $xl $y0 $xr [expr {$y0 + $s*0.43}]
+    set c1 [expr {$y0 + $s*0.20}]; set c2 [expr {$y0 + $s*0.36}]
+    amt::rect m1 [expr {$xl+0.02}] [expr {$y0+$s*0.13}] [expr {$xr-0.02}] [expr {$y0+$s*0.43}]
+    amt::rect pc [expr {$xl+0.07}] $c1 [expr {$xr-0.07}] $c2
+    amt::contbar [expr {$xl+0.07}] [expr {min($c1,$c2)}] [expr {$xr-0.07}] [expr {max($c1,$c2)}]
+    list [expr {$xl+0.02}] [expr {min($y0+$s*0.13, $y0+$s*0.43)}] \
+         [expr {$xr-0.02}] [expr {max($y0+$s*0.13, $y0+$s*0.43)}]
+}
+
+# ---------------------------------------------------------------- HV MOS
+# sg13_hv_nmos / sg13_hv_pmos, total width w over nf fingers, length l.
+# Lower-left of the diffusion at x y.  Sources on even strips (tied by a
+# metal1 strap below), drains on odd strips (tied by a metal2 strap across
+# the middle), gates tied by a poly bar with contacts above.  Returns a dict
+# of terminal rectangles d g s (metal2, metal1, metal1) and the diffusion box.
+proc amt::hvmos {kind x y w l nf} {
+    set diff hv${kind}diff; set gate hv${kind}mos; set dc hv${kind}dc
+    set wf [amt::g [expr {double($w) / $nf}]]
+    set p [expr {0.34 + $l + 0.04}]
+    set xe [expr {$x + $nf*$p + 0.30}]
+    amt::rect $diff $x $y $xe [expr {$y + $wf}]
+    set yb [expr {$y + $wf + 0.25}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$x + $i*$p}]
+        # contact strip and its metal1
+        amt::rect $dc [expr {$xs+0.07}] [expr {$y+0.07}] [expr {$xs+0.23}] [expr {$y+$wf-0.07}]
+        if {$i % 2 == 0} {
+            amt::rect m1 [expr {$xs+0.02}] [expr {$y-0.55}] [expr {$xs+0.28}] [expr {$y+$wf-0.02}]
+        } else {
+            amt::rect m1 [expr {$xs+0.02}] [expr {$y+0.02}] [expr {$xs+0.28}] [expr {$y+$wf-0.02}]
+            set ym [expr {$y + $wf/2.0}]
+            amt::via via1 [expr {$xs+0.15}] $ym
+        }
+        if {$i < $nf} {
+            set xg [expr {$xs + 0.34}]
+            amt::rect poly $xg [expr {$y-0.18}] [expr {$xg+$l}] [expr {$yb+0.3}]
+            amt::rect $gate $xg $y [expr {$xg+$l}] [expr {$y+$wf}]
+        }
+    }
+    # gate bar with contacts, source strap, drain strap
+    set gx1 [expr {$x+0.34}]; set gx2 [expr {$xe-0.34}]
+    amt::rect poly $gx1 $yb $gx2 [expr {$yb+0.3}]
+    amt::rect pc [expr {$gx1+0.07}] [expr {$yb+0.07}] [expr {$gx2-0.07}] [expr {$yb+0.23}]
+    amt::rect m1 [expr {$gx1+0.02}] [expr {$yb+0.02}] [expr {$gx2-0.02}] [expr {$yb+0.28}]
+    amt::rect m1 [expr {$x+0.02}] [expr {$y-0.55}] [expr {$xe-0.02}] [expr {$y-0.29}]
+    # drain strap on metal2 (at least 0.5 long: M2.d minimum area)
+    set ym [expr {$y + $wf/2.0}]
+    set d [list [expr {$x+$p-0.1}] [expr {$ym-0.15}] [expr {$x+($nf-($nf%2==0))*$p+0.40}] [expr {$ym+0.15}]]
+    amt::rect m2 {*}$d
+    dict create \
+        s [list [expr {$x+0.02}] [expr {$y-0.55}] [expr {$xe-0.02}] [expr {$y-0.29}]] \
+        g [list [expr {$gx1+0.02}] [expr {$yb+0.02}] [expr {$gx2-0.02}] [expr {$yb+0.28}]] \
+        d $d \
+        box [list $x [expr {$y-0.55}] $xe [expr {$yb+0.3}]]
+}
+
+# ---------------------------------------------------------------- cmim
+# MIM capacitor w x l (um), lower-left of the MIM at x y: Metal5 bottom
+# plate 0.6 around, Vmim field and TopMetal1 top plate inset 0.2.
+proc amt::cmim {x y w l} {
+    set X [expr {$x+$w}]; set Y [expr {$y+$l}]
+    amt::rect m5 [expr {$x-0.6}] [expr {$y-0.6}] [expr {$X+0.6}] [expr {$Y+0.6}]
+    amt::rect mimcap $x $y $X $Y
+    amt::rect mimcc [expr {$x+0.2}] [expr {$y+0.2}] [expr {$X-0.2}] [expr {$Y-0.2}]
+    amt::rect m6 [expr {$x+0.2}] [expr {$y+0.2}] [expr {$X-0.2}] [expr {$Y-0.2}]
+    dict create top [list [expr {$x+0.2}] [expr {$y+0.2}] [expr {$X-0.2}] [expr {$Y-0.2}]] \
+        bot [list [expr {$x-0.6}] [expr {$y-0.6}] [expr {$X+0.6}] [expr {$Y+0.6}]]
+}
+
+# ---------------------------------------------------------------- pair
+# Common-centroid npn13G2 differential pair: 'units' devices per side (even;
+# pattern ABBA repeated), each with nx emitters, one dummy at each end, all
+# inside one closed contacted substrate-tap ring; rppd loads (w x l) below
+# the ring.  Side A: base INP, collector OUTN; side B: base INN,
+# collector OUTP; common emitters TAIL (metal3 out of the top); loads to VCC;
+# dummies and ring on SUB.  Returns {pin {layer x1 y1 x2 y2} ...}.
+# (Loads below the ring, centred, to keep the output wiring short: the PEX
+# bench showed the first drawing, loads at the side, losing 45 % of the
+# bandwidth to bus capacitance.)
+proc amt::pair_pattern {units} {
+    if {$units < 2 || $units % 2} { error "amt::npn_pair: units per side must be even (ABBA), got $units" }
+    string repeat ABBA [expr {$units / 2}]
+}
+
+proc amt::npn_pair {nx units rw rl} {
+    set seq D[amt::pair_pattern $units]D
+    set tw [expr {4.9 + 1.85*($nx-1)}]
+    set pitch [expr {$tw + 0.4}]
+    set half [expr {0.925*($nx-1)}]      ;# emitter-span centre from the first emitter
+    set n [string length $seq]
+    set hs 0.36                          ;# half width of the bus stubs
+    # units: first-emitter centre at y = 0
+    set xs {}
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$i*$pitch + 2.45}]
+        set d [amt::npn $x 0 $nx]
+        lappend xs [expr {$x + $half}]
+        set kind [string index $seq $i]
+        amt::pin [expr {$kind eq "D" ? "SUB" : "TAIL"}] m2 {*}[dict get $d e]
+        amt::text E [expr {$x + $half}] 0.0
+    }
+    # ring: 0.2 outside the TRANS boxes (pSD then meets TRANS, rule npnG2.c)
+    set ix1 -0.2; set ix2 [expr {$n*$pitch - 0.4 + 0.2}]
+    set iy1 -3.065; set iy2 3.065
+    lassign [amt::ring $ix1 $iy1 $ix2 $iy2] rx1 ry1 rx2 ry2
+    # buses: collectors below (A upper, B lower), bases above (A lower, B upper)
+    set yb {A,c {-1.90 -1.60} B,c {-2.65 -2.35} A,b {1.60 1.90} B,b {2.35 2.65}}
+    foreach {k span} $yb { set lo($k) [lindex $span 0]; set hi($k) [lindex $span 1] }
+    set xmin(A) 1e9; set xmax(A) -1e9; set xmin(B) 1e9; set xmax(B) -1e9
+    for {set i 0} {$i < $n} {incr i} {
+        set k [string index $seq $i]; set xc [lindex $xs $i]
+        if {$k eq "D"} {
+            # dummy: collector, emitter and base metal1 run out to the ring
+            set xo [expr {$i == 0 ? $ix1 - 0.1 : $ix2 + 0.1}]
+            amt::rect m1 $xc -1.25 $xo -1.01
+            amt::rect m1 $xc -0.15 $xo 0.15
+            amt::rect m1 $xc 1.02 $xo 1.26
+            continue
+        }
+        set xmin($k) [expr {min($xmin($k), $xc)}]; set xmax($k) [expr {max($xmax($k), $xc)}]
+        # stubs to the buses, two vias each (via1 is 9 ohm a cut)
+        foreach t {c b} {
+            set yv [expr {($lo($k,$t)+$hi($k,$t))/2.0}]
+            if {$t eq "c"} { amt::rect m1 [expr {$xc-$hs}] $lo($k,c) [expr {$xc+$hs}] -1.25 } \
+            else { amt::rect m1 [expr {$xc-$hs}] 1.26 [expr {$xc+$hs}] $hi($k,b) }
+            amt::rect via1 [expr {$xc-0.31}] [expr {$yv-0.1}] [expr {$xc+0.31}] [expr {$yv+0.1}]
+        }
+    }
+    # tail: metal2 across the active emitters, via2 + metal3 out of the top
+    set xa [lindex $xs 1]; set xb [lindex $xs end-1]
+    amt::rect m2 $xa -0.2 $xb 0.2
+    set xm [expr {($xa + $xb) / 2.0}]
+    amt::via via2 $xm 0.0
+    amt::rect m3 [expr {$xm-0.2}] -0.2 [expr {$xm+0.2}] [expr {$ry2+1.0}]
+    set pins [dict create TAIL [list m3 [expr {$xm-0.2}] [expr {$ry2+0.5}] [expr {$xm+0.2}] [expr {$ry2+1.0}]]]
+    # base buses out to the right of the ring
+    foreach k {A B} p {INP INN} {
+        amt::rect m2 [expr {$xmin($k)-$hs}] $lo($k,b) [expr {$rx2+1.0}] $hi($k,b)
+        dict set pins $p [list m2 [expr {$rx2+0.5}] $lo($k,b) [expr {$rx2+1.0}] $hi($k,b)]
+    }
+    # loads below the ring, hanging down, symmetric about the array centre:
+    # bus B (inner units, lower) drops on the right of its span, bus A
+    # drops just left of bus B's span, so no two outputs cross or run far
+    # side by side; the top ends of the loads joined by the VCC strap
+    set d [expr {($xmax(B) - $xmin(B))/2.0 + $hs + 0.3 + $rw/2.0}]
+    set hw [expr {$rw/2.0 - 0.02}]       ;# half width of the drops (= head metal)
+    set xd(A) [expr {$xm - $d}]; set xd(B) [expr {$xm + $d}]
+    set yr [expr {$ry1 - 1.2 - 0.43 - $rl}]
+    foreach k {A B} out {OUTN OUTP} {
+        set r [amt::rppd [expr {$xd($k) - $rw/2.0}] $yr $rw $rl]
+        set x1 [expr {min($xmin($k)-$hs, $xd($k)-$hw)}]; set x2 [expr {max($xmax($k)+$hs, $xd($k)+$hw)}]
+        amt::rect m2 $x1 $lo($k,c) $x2 $hi($k,c)
+        lassign [dict get $r m] mx1 my1 mx2 my2
+        amt::rect m2 [expr {$xd($k)-$hw}] $my1 [expr {$xd($k)+$hw}] $hi($k,c)
+        set yv [expr {($my1+$my2)/2.0}]
+        amt::rect via1 [expr {$mx1+0.05}] [expr {$yv-0.1}] [expr {$mx2-0.05}] [expr {$yv+0.1}]
+        dict set pins $out [list m2 [expr {$xd($k)-$hw}] [expr {$my2+0.2}] [expr {$xd($k)+$hw}] [expr {$my2+0.5}]]
+        set bot($k) [dict get $r p]
+    }
+    # VCC strap: wide metal1 under both bottom heads, pin in the middle
+    lassign $bot(A) x1 y1; lassign $bot(B) - - x2 y2
+    amt::rect m1 $x1 [expr {$y1-0.6}] $x2 $y2
+    dict set pins VCC [list m1 [expr {$xm-0.3}] [expr {$y1-0.6}] [expr {$xm+0.3}] [expr {$y1-0.1}]]
+    dict set pins SUB [list m1 [expr {$rx1+0.07}] [expr {$ry1+0.07}] [expr {$rx1+0.43}] [expr {$ry1+0.43}]]
+    return $pins
+}

@@ -1,0 +1,51 @@
+# Layout groundwork: test cells
+
+Written by `make layout-test` (blocks/common/layout/flow.tcl report) from the results of the checks; do not edit.
+Kit ihp-sg13g2; KLayout DRC full deck (density off: the cells are not finished tiles), KLayout LVS deep mode, Magic extraction with the patched tech copy (see kit_workarounds.md).
+
+| cell | parameters | DRC errors | LVS | devices (layout) | guard ring (npn checked) | Magic extraction |
+|---|---|---|---|---|---|---|
+| npn_nx1 | npn nx=1 | 0 | PASS | 1 npn13g2 | PASS (1) | PASS |
+| npn_nx2 | npn nx=2 | 0 | PASS | 1 npn13g2 | PASS (1) | PASS |
+| npn_nx4 | npn nx=4 | 0 | PASS | 1 npn13g2 | PASS (1) | PASS |
+| rppd_l2 | rppd w=1 l=2 b=0 | 0 | PASS | 1 rppd | PASS (0) | PASS |
+| rppd_l5 | rppd w=1 l=5 b=0 | 0 | PASS | 1 rppd | PASS (0) | PASS |
+| rppd_l10 | rppd w=1 l=10 b=0 | 0 | PASS | 1 rppd | PASS (0) | PASS |
+| rppd_l5_b1 | rppd w=1 l=5 b=1 | 0 | PASS | 1 rppd | PASS (0) | PASS |
+| hvnmos | hvmos type=n w=2 l=0.45 nf=2 | 0 | PASS | 1 sg13_hv_nmos | PASS (0) | PASS |
+| hvpmos | hvmos type=p w=2 l=0.45 nf=2 | 0 | PASS | 1 sg13_hv_pmos | PASS (0) | PASS |
+| cmim10 | cmim w=10 l=10 | 0 | PASS | 1 cap_cmim | PASS (0) | PASS |
+| pair_nx1_u2 | pair nx=1 units=2 rw=2 rl=1.65 | 0 | PASS | 4 npn13g2, 2 rppd + 2 dummies | PASS (6) | PASS |
+
+Device counts are as the LVS deck extracts them (parallel devices combined, `m`).  Dummies are the npn13G2 with all terminals on one net, which the deck purges on the layout side only (kit_workarounds K11); the guard-ring rule counts every npn13G2 drawn against the schematic, dummies included.  Magic extraction: every device terminal on a pin net, npn13G2 le/we right, the schematic's devices (MOS by total width: Magic writes one device per finger; a multi-emitter npn13G2 comes out as one device without Nx, which the PEX step adds, K15).  Taps are proven in the cells that use them: substrate rings (npn, hvnmos, pair), n-well ring (hvpmos), substrate strip (rppd).
+
+## PEX of pair_nx1_u2: Magic RC extraction versus schematic
+
+Typical corner, VDD and temperature from corners::make, tail 1 mA, input common mode VDD - 0.125 V, each output loaded by the next identical stage (the schematic pair); gain at 1 MHz, bandwidth at -3 dB.  Result: PASS.
+
+| quantity | schematic | layout (RC) | difference | tolerance |
+|---|---|---|---|---|
+| V(OUTP) (V) | 1.376 | 1.372 | -3.69 mV | +-5 mV |
+| V(OUTN) (V) | 1.376 | 1.372 | -3.66 mV | +-5 mV |
+| V(TAIL) (V) | 0.5561 | 0.556 | -0.01 mV | +-5 mV |
+| I(VCC) (mA) | 1 | 1 | +0.0 % | +-1 % |
+| differential gain (dB) | 10.25 | 10.51 | +0.2565 dB | +-0.3 dB |
+| -3 dB bandwidth (GHz) | 19.16 | 16.13 | -15.8 % | +-20 % |
+
+## Planted faults (each must fail its check)
+
+| fault | cell | check | must show | result |
+|---|---|---|---|---|
+| short | pair_nx1_u2 | lvs | mismatch | caught: FAIL (deck: netlists do not match) |
+| space | pair_nx1_u2 | drc | M2.b | caught: FAIL (M2.b) |
+| open | pair_nx1_u2 | lvs | mismatch | caught: FAIL (deck: netlists do not match) |
+| gap | pair_nx1_u2 | guard | GR.a | caught: FAIL (GR.a) |
+| size | rppd_l5 | lvs | mismatch | caught: FAIL (deck: netlists do not match) |
+| ringm1 | pair_nx1_u2 | guard | GR.b | caught: FAIL (GR.b) |
+| ringct | pair_nx1_u2 | guard | GR.c | caught: FAIL (GR.c) |
+
+## Limits
+
+- amt::rppd draws 0 or 1 bend; more bends need the kit's reshaped legs (not done).
+- Magic extracts a bent rppd as one straight length (b = 0), about 8 % above the model's bent length: use straight loads where PEX matters.
+- Sizes are proven for the cells above; the generators take other sizes (npn Nx, pair units per side, MOS w/l/fingers, rppd w/l, MIM w/l) that are DRC-checked only when a cell of that size is added to cells.tcl.
