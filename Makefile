@@ -8,6 +8,8 @@ export PDK      := ihp-sg13g2
 ROOT            := $(CURDIR)
 BUILD           := $(ROOT)/build
 export TCLLIBPATH := $(ROOT)/tcl
+# benches call tcl/ scripts from ngspice's .control (shell tclsh ...)
+export AMTRELL_ROOT := $(ROOT)
 TCLSH           := tclsh
 
 .DEFAULT_GOAL := all

@@ -70,7 +70,9 @@ proc stage::run {short resvar} {
             append md [format "| %.1f | %.2f | %.0f | %.2f | %.1f | %.0f | %.2f |\n" [expr {$I*1e3}] $sw [expr {$sw/$I}] $g [expr {$bw/1e9}] [expr {pow(10,$g/20.0)*$bw/1e9}] [dict get $r vce]]
         }
     }
-    append md "\nGain follows sw/(2 VT) less the loss in the intrinsic emitter and base resistance; bandwidth falls as RL grows. At 1 mA the device runs near 40 % of its peak-fT current, a good compromise between gain-bandwidth and power; 1 mA with sw about 0.25 V gives about 10 dB and 25 GHz per stage.\n\n"
+    lassign $res(stage,1e-3,0.20) ga ba
+    lassign $res(stage,1.5e-3,0.30) gb bb
+    append md [format "\nGain follows sw/(2 VT) less the loss in the intrinsic emitter and base resistance, which grows with current density; bandwidth falls as RL grows. The chain uses two kinds: low-gain early stages (1 mA, sw 0.2 V: %.1f dB, %.0f GHz) and late stages near 1.5 mA, sw about 0.3 V (%.1f dB, %.0f GHz), where the device runs at 60 %% of its peak-fT current.\n\n" $ga [expr {$ba/1e9}] $gb [expr {$bb/1e9}]]
     append md "### Input threshold-adjust stage (TA0) versus emitter degeneration\n\nI = 2 mA, RL = 100 ohm, input common mode VDD - 0.1 V, loaded by a 1 mA gain stage. The coarse bank sums at this stage's output, so its threshold range (up to 80 mV input-referred) must sit inside the stage's linear range.\n\n"
     append md "| RE per side (ohm) | gain (V/V) | linear range, gain -10 % (mV) | BW (GHz) |\n|---|---|---|---|\n"
     foreach re $degens {
@@ -78,6 +80,6 @@ proc stage::run {short resvar} {
         set res(ta0,$re) [list [dict get $r g0] [dict get $r vlin] [dict get $r bw]]
         append md [format "| %d | %.2f | %.0f | %.1f |\n" $re [dict get $r g0] [expr {[dict get $r vlin]*1e3}] [expr {[dict get $r bw]/1e9}]]
     }
-    append md "\n"
+    append md "\nThe chain's TA0 is left undegenerated (RE = 0) and built of 8 units per side: degeneration adds its own thermal noise and lowers the gain that hides the next stage's noise (section 9), and 8 instances average the kit's per-instance mismatch (section 7). Its linear range of about +-50 mV then bounds the coarse bank to 2 bits, -40..+20 mV.\n\n"
     return $md
 }

@@ -4,7 +4,7 @@
 # Corner sets named in the spec (corners: section) are expanded here, so a
 # bench never types its own list.
 namespace eval corners {
-    variable typical {hbt typ res typ cap typ mos tt vdd 1.5 temp 27 mc none seed 0}
+    variable typical {hbt typ res typ cap typ mos tt vdd 1.5 temp 27 mc none seed 1}
 }
 
 proc corners::make {args} {
@@ -65,6 +65,16 @@ proc corners::expand {partials} {
             set acc $next
         }
         lappend out {*}$acc
+    }
+    return $out
+}
+
+# The corners of a list with mismatch Monte Carlo, seeds 1..n (fixed seeds:
+# the template does setseed CACE{iterations}; reset).
+proc corners::with_mc {cs n} {
+    set out {}
+    foreach c $cs {
+        for {set s 1} {$s <= $n} {incr s} { lappend out [dict replace $c mc mismatch seed $s] }
     }
     return $out
 }

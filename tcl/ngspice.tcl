@@ -21,8 +21,9 @@ proc ngspice::cores {} {
     variable jobs
     if {$jobs > 0} { return $jobs }
     if {[info exists ::env(AMTRELL_JOBS)] && $::env(AMTRELL_JOBS) > 0} { return $::env(AMTRELL_JOBS) }
+    # each ngspice runs two threads: half the cores is the fastest measured
     if {[catch {exec nproc} n]} { set n 2 }
-    return $n
+    return [expr {max(1, $n / 2)}]
 }
 
 # Check a finished log; return the list of {name value} pairs it reported.
@@ -71,7 +72,9 @@ proc ngspice::run_many {decks} {
             set deck [lindex $queue 0]
             set queue [lrange $queue 1 end]
             set dir [file dirname $deck]
-            set cmd [list | sh -c "cd '$dir' && exec ngspice -b '[file tail $deck]' 2>&1"]
+            # stdout carries the RESULT lines; stderr goes to its own file so
+            # that its notes cannot split a RESULT line; both are checked
+            set cmd [list | env OMP_NUM_THREADS=1 AMTRELL_ROOT=$::amtrell::root sh -c "cd '$dir' && exec ngspice -b '[file tail $deck]' 2>'[file tail $deck].stderr'"]
             set ch [open $cmd r]
             fconfigure $ch -blocking 0
             set state($ch) [list $deck ""]
@@ -88,6 +91,9 @@ proc ngspice::run_many {decks} {
             if {[lindex $ec 0] eq "CHILDSTATUS"} { set status [lindex $ec 2] }
         }
         incr running -1
+        if {[file exists $deck.stderr]} {
+            set eh [open $deck.stderr]; append log \n [read $eh]; close $eh
+        }
         set fh [open $deck.log w]; puts -nonewline $fh $log; close $fh
         if {[catch {ngspice::check_log $deck $log $status} r]} {
             lappend errors $r

@@ -1,0 +1,17 @@
+#!/usr/bin/env tclsh
+# Run one CACE bench parameter with the Tcl fallback runner.
+#   tclsh tcl/run_bench.tcl BLOCK PARAM ?-set typ|ci|full|full_mos? ?-mc N?
+#                           ?-mcset typ|ci? ?-dut NETLIST? ?-out NAME?
+# Corners come from the spec's corner sets; -mc adds N fixed-seed mismatch
+# runs on each corner of -mcset (default typ).  Writes build/results/NAME.res.
+package require amtrell
+lassign $argv block param
+set opt [dict merge {-set typ -mc 0 -mcset typ -dut "" -out ""} [lrange $argv 2 end]]
+set cs {}
+if {[dict get $opt -set] ne "none"} { set cs [spec::corner_set [dict get $opt -set]] }
+if {[dict get $opt -mc] > 0} {
+    lappend cs {*}[corners::with_mc [spec::corner_set [dict get $opt -mcset]] [dict get $opt -mc]]
+}
+set t0 [clock milliseconds]
+set rows [bench::run $block $param $cs -dut [dict get $opt -dut] -out [dict get $opt -out]]
+puts "run_bench: $block $param: [llength $cs] corner(s), [llength $rows] measurement(s), [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s"

@@ -1,0 +1,75 @@
+# Amtrell
+
+An open analog IP on the IHP SG13G2 130 nm SiGe BiCMOS process: a limiting
+amplifier (LA) for 11.3 Gbps optical and wireline receivers with distributed
+threshold adjustment, its adaptation controller, and a power-on-reset /
+brown-out supervisor that holds the controller in reset.
+
+| block | folder | what it is |
+|---|---|---|
+| `la` | `blocks/la/` | npn13G2 CML limiting amplifier, seven gain stages with rppd loads, PTAT bias, an input threshold-adjust stage, three threshold banks (coarse 20 mV at the input, middle 1 mV after stage 2, fine 0.2 mV after stage 4), an analog DC offset loop |
+| `supervisor` | `blocks/supervisor/` | POR / brown-out: sg13_hv MOS and an npn13G2 ratio comparator with hysteresis |
+| `ctrl` | `blocks/ctrl/` | Verilog controller: nested linear search on the ones/zeros balance |
+| `common` | `blocks/common/` | layout library: device cells, common-centroid pair, guard rings, DRC/LVS/PEX drivers |
+
+The specification is `spec/amtrell_spec.yaml` (every limit lives there once,
+with the brief's figure beside it); the hand analysis that fixed it is
+`doc/milestone1.md`. The brief and the two published designs it follows are in
+`../shared/refs/` (index: `../shared/refs/INDEX.md`).
+
+## Set-up and the two commands
+
+On a fresh machine with the tools below installed:
+
+    make        # characterise every block at typical and write the datasheets
+    make test   # the CI form: short benches, corners, Monte Carlo, faults, DRC/LVS
+
+`make` and `make test` do all set-up themselves: a tool check that names any
+missing tool, the Python venv with CACE (from PyPI, made on first use), and
+`PDK_ROOT=/opt/pdk PDK=ihp-sg13g2` (the shell's default kit is another one).
+tcllib comes from Debian (`apt-get install tcllib`); `.ci/run` installs it when
+missing and then runs `make test`. `make help` lists every target.
+
+Checked with: ngspice 45, xschem 3.4.7, Magic 8.3.629, KLayout 0.30.8,
+OpenVAF, Verilator 5.046, Icarus Verilog 13.0, Tcl 8.6 with tcllib 2.0,
+CACE 2.13.0, IHP-Open-PDK ihp-sg13g2 0.3.0.
+
+Every package the brief names is served here. The brief's Icarus route inside
+ngspice (d_cosim with Icarus) is not available in this ngspice build (no
+libvvp); the co-simulation uses Verilator through d_cosim and Icarus stand-alone.
+
+## Layout of the repository
+
+See `DEVELOPERS.md`. In short: `blocks/<block>/{xschem,cace,layout,rtl,veriloga,doc}`,
+shared Tcl in `tcl/` (ngspice runner, corners, spec reader, bench runner, the
+checker `tcl/check.tcl`), milestone 1 scripts in `analysis/`, test inputs in
+`tests/cases/`, everything generated in `build/` (ignored by git).
+
+## Milestone 1: hand analysis and the fixed table
+
+`make analysis` (about 5 minutes on 8 cores) reruns the Tcl-driven ngspice
+sweeps and rewrites `doc/milestone1.md`; CI runs the short form
+(`make analysis-short`). `tcl/check.tcl` holds measured figures against the
+table and prints, per row: brief figure, limit, worst measured (and where),
+margin, PASS/FAIL. `tests/cases/check/` proves it fails on a value out of
+limit, a malformed line, a missing row, an unknown row, a NaN and a simulator
+error.
+
+## Known kit issues and our workarounds
+
+The layout flow works around the kit's Magic device generators and tech files
+without editing the kit and without waiving any rule; every item, with its
+reason, is in `blocks/common/doc/kit_workarounds.md` (K1-K17: nBuLay under the
+npn, TRANS notch over the base contact, missing EXTBlock on rppd, npn TEXT
+marker, floating emitter and swapped le/we in extraction, swapped C/B port
+labels, generator DRC errors, xschem's m=@Nx in LVS netlists, and Magic
+extraction quirks). In simulation:
+
+- ngspice needs the kit's `.spiceinit` beside every deck (the OSDI models);
+  `ngspice::rundir` copies it.
+- The HBT mismatch model varies the emitter area by 10 % per instance whatever
+  Nx or m: matched devices and bank bits are built of separate unit instances.
+- npn13G2 has self-heating on: the gain below about 30 MHz is lower than the
+  mid-band gain; gain figures are the minimum over 10 MHz - 1 GHz.
+- ngspice prints its gmin-stepping notes on stderr interleaved with stdout;
+  the runner reads stdout only for results and checks both for errors.
