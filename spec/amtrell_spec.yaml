@@ -49,18 +49,18 @@ corner_sets:
 # Benches; built: no until the bench exists (a row of an unbuilt bench is
 # printed as NOT BUILT; a row of a built bench without a measurement fails).
 benches:
-  la_ac:        {block: la, built: no}
-  la_eye:       {block: la, built: no}
-  la_banks:     {block: la, built: no}
-  la_offset:    {block: la, built: no}
-  la_vce:       {block: la, built: no}
-  la_current:   {block: la, built: no}
-  la_noise:     {block: la, built: no}
-  la_loop:      {block: la, built: no}
-  sup_ramp:     {block: supervisor, built: no}
-  sup_power:    {block: supervisor, built: no}
-  sup_dip:      {block: supervisor, built: no}
-  yield:        {block: supervisor, built: no}
+  la_ac: {block: la, built: yes}
+  la_eye: {block: la, built: yes}
+  la_banks: {block: la, built: yes}
+  la_offset: {block: la, built: yes}
+  la_vce: {block: la, built: yes}
+  la_current: {block: la, built: yes}
+  la_noise: {block: la, built: yes}
+  la_loop: {block: la, built: yes}
+  sup_ramp:     {block: supervisor, built: yes}
+  sup_power:    {block: supervisor, built: yes}
+  sup_dip:      {block: supervisor, built: yes}
+  yield:        {block: supervisor, built: yes}
 
 rows:
   # ---- the brief's table, in its order ----
@@ -350,7 +350,7 @@ rows:
     brief: "-"
     limit: {max: 100}
     unit: uA
-    conditions: "VDD 1.5 V, corners"
+    conditions: "steady state after power-on, VDD 1.35 / 1.5 / 1.65 V, corners"
     bench: sup_power
     evidence: "under 0.5 % of the LA core current"
 
@@ -370,7 +370,7 @@ rows:
     brief: "holds the controller in reset"
     limit: {max: 0.3}
     unit: V
-    conditions: "slow and fast ramps from 0 V, dips; highest rst_n voltage seen while VDD < falling trip"
+    conditions: "slow and fast ramps from 0 V, dips; highest rst_n voltage seen while in reset and VDD >= 0.3 V (below 0.3 V no logic runs)"
     bench: sup_dip
 
   - id: rst_pulse

@@ -40,6 +40,7 @@ proc bench::xschem {args} {
 
 # DUT netlist (subcircuit) of a block's schematic, into dir; returns its path.
 proc bench::dut_netlist {block dir} {
+    set dir [file normalize $dir]
     file mkdir $dir
     set cell [bench::cell $block]
     set sch [file join [bench::blockdir $block] xschem $cell.sch]
@@ -57,6 +58,7 @@ proc bench::dut_netlist {block dir} {
 # Template netlist with the placeholders kept; the DUT symbol is made
 # primitive so its netlist comes only from .include CACE{DUT_path}.
 proc bench::template_netlist {block tpl dir} {
+    set dir [file normalize $dir]
     file mkdir $dir
     set bd [bench::blockdir $block]
     set symdir [file join $dir sym]
@@ -146,7 +148,7 @@ proc bench::param_conds {p} {
 #   -tag TAG    run folder tag
 # Returns the list of {row value label} it wrote.
 proc bench::run {block param corners args} {
-    set opt [dict merge [list -dut "" -out "" -tag "" -resdir [file join $::amtrell::root build results]] $args]
+    set opt [dict merge [list -dut "" -out "" -tag "" -retry "" -resdir [file join $::amtrell::root build results]] $args]
     set resdir [dict get $opt -resdir]
     set ds [bench::datasheet $block]
     if {![dict exists $ds parameters $param]} { error "bench: [bench::cell $block].yaml has no parameter $param" }
@@ -157,7 +159,7 @@ proc bench::run {block param corners args} {
     set out [expr {[dict get $opt -out] ne "" ? [dict get $opt -out] : $param}]
     set tag [expr {[dict get $opt -tag] ne "" ? [dict get $opt -tag] : $out}]
     # a failed run must not leave an older result behind for the checker
-    file delete -force [file join $resdir $out.res] [file join $resdir $out.internal]
+    file delete -force [file join $resdir $out.res] [file join $resdir $out.internal] [file join $resdir $out.retries]
     set root [file join $::amtrell::root build bench [bench::cell $block] $tag]
     file delete -force $root
     file mkdir $root
@@ -186,7 +188,10 @@ proc bench::run {block param corners args} {
             incr n
         }
     }
-    ngspice::run_many $decks
+    if {[catch {ngspice::run_many $decks} err]} {
+        if {[dict get $opt -retry] eq ""} { error $err }
+        bench::retry $err [dict get $opt -retry] [file join $resdir $out.retries]
+    }
     set rows {}
     set spec_ids [spec::ids]
     foreach d $datas lab $labels deck $decks {
@@ -212,6 +217,48 @@ proc bench::run {block param corners args} {
     foreach r $rows { puts $fh [join $r " "] }
     close $fh
     return $rows
+}
+
+# -retry VARIANTS: decks that failed only on convergence (timestep too
+# small, no convergence) are run again, each variant in turn, as
+# <deck>_retry<i>.spice beside the original (same data file); a variant is a
+# list of {regexp substitution} pairs applied to the deck text.  Any other
+# error, or a deck that fails every variant, is raised as before.  Every
+# retry is recorded in RETRYLOG (the original error and the variant that
+# converged).  Without -retry nothing changes.
+proc bench::retry {err variants retrylog} {
+    set failed {}
+    foreach line [split $err \n] {
+        if {![regexp {^(\S+\.spice): (.*)$} $line -> deck msg]} { error $err }
+        if {![regexp -nocase {timestep too small|no convergence} $msg]} { error $err }
+        dict set failed $deck $msg
+    }
+    set log {}
+    set i 0
+    foreach v $variants {
+        incr i
+        if {![dict size $failed]} break
+        set retry {}
+        dict for {deck msg} $failed {
+            set fh [open $deck]; set text [read $fh]; close $fh
+            foreach {re sub} $v { set text [regsub -all -line -- $re $text $sub] }
+            set rd [file rootname $deck]_retry$i.spice
+            set fh [open $rd w]; puts -nonewline $fh $text; close $fh
+            lappend retry $rd $deck
+        }
+        set still {}
+        foreach {rd deck} $retry {
+            if {[catch {ngspice::run $rd} e]} {
+                dict set still $deck [dict get $failed $deck]
+            } else {
+                lappend log "$deck: [dict get $failed $deck]; converged with variant $i: $v"
+            }
+        }
+        set failed $still
+    }
+    file mkdir [file dirname $retrylog]
+    set fh [open $retrylog w]; puts $fh [join $log \n]; close $fh
+    if {[dict size $failed]} { error "bench: no retry variant converged:\n[join [dict keys $failed] \n]\n$err" }
 }
 
 # Variables that are not rows of the specification table are a sub-block's

@@ -40,7 +40,8 @@ foreach f $files {
     foreach id $ids {
         set lo [spec::limit $id min]; set hi [spec::limit $id max]
         set lim [expr {$lo ne "" && $hi ne "" ? "$lo..$hi" : ($lo ne "" ? ">= $lo" : "<= $hi")}]
-        append md " $id ([dict get [spec::row $id] unit], $lim) |"
+        set br [dict get [spec::row $id] brief]
+        append md " $id ([dict get [spec::row $id] unit], $lim[expr {$br ni {- ""} ? "; brief: $br" : ""}]) |"
     }
     append md "\n|---|[string repeat ---| [llength $ids]]\n"
     dict for {c kv} $by {
@@ -55,7 +56,7 @@ foreach f $files {
 }
 if {[llength $plots]} {
     append md "\n## Plots\n\n"
-    foreach p $plots { append md "![[file rootname [file tail $p]]]($p)\n\n" }
+    foreach p $plots { append md "!\[[file rootname [file tail $p]]\]($p)\n\n" }
 }
 file mkdir [file dirname $out]
 set fh [open $out w]; puts -nonewline $fh $md; close $fh

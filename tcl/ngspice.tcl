@@ -89,6 +89,8 @@ proc ngspice::run_many {decks} {
         if {[catch {close $ch} msg opts]} {
             set ec [dict get $opts -errorcode]
             if {[lindex $ec 0] eq "CHILDSTATUS"} { set status [lindex $ec 2] }
+            # a deck killed by a signal (another user's pkill, OOM) must not pass as status 0
+            if {[lindex $ec 0] eq "CHILDKILLED"} { set status "killed by [lindex $ec 2]" }
         }
         incr running -1
         if {[file exists $deck.stderr]} {

@@ -38,8 +38,60 @@ proc plot::_esc {t} { string map {& &amp; < &lt; > &gt;} $t }
 proc plot::_write {file svg} {
     set fh [open $file w]; puts -nonewline $fh $svg; close $fh
     set png [file rootname $file].png
-    if {[auto_execok magick] ne ""} { catch {exec magick $file $png} } \
-    elseif {[auto_execok convert] ne ""} { catch {exec convert $file $png} }
+    # ImageMagick's own SVG reader draws no polylines and needs a named
+    # font; the plot is drawn from an MVG translation instead (same picture)
+    set mvg [file rootname $file].mvg
+    set fh [open $mvg w]; puts -nonewline $fh [plot::_mvg $svg]; close $fh
+    file delete -force $png
+    if {[auto_execok magick] ne ""} { catch {exec magick mvg:$mvg $png} } \
+    elseif {[auto_execok convert] ne ""} { catch {exec convert mvg:$mvg $png} }
+    file delete -force $mvg
+}
+
+# MVG (ImageMagick draw language) of the SVG subset written here: svg, rect,
+# line, polyline, text (with rotate(a cx cy)).
+proc plot::_mvg {svg} {
+    set font DejaVu-Sans
+    set out ""
+    foreach l [split $svg \n] {
+        if {![regexp {^<(\w+)\s+([^>]*?)/?>(.*?)(</\w+>)?$} $l -> el attrs body]} continue
+        set a [dict create fill black stroke none stroke-width 1 font-size 12 text-anchor start]
+        foreach {- k v} [regexp -all -inline {([\w-]+)='([^']*)'} $attrs] { dict set a $k $v }
+        set col {}
+        foreach k {fill stroke} {
+            set c [dict get $a $k]
+            if {[regexp {^#([0-9a-fA-F])([0-9a-fA-F])([0-9a-fA-F])$} $c -> r g b]} { set c "#$r$r$g$g$b$b" }
+            lappend col $c
+        }
+        lassign $col fill stroke
+        set gc "push graphic-context\nfill '$fill'\nstroke '$stroke'\nstroke-width [dict get $a stroke-width]\n"
+        if {[dict exists $a stroke-dasharray]} { append gc "stroke-dasharray [string map {, { }} [dict get $a stroke-dasharray]]\n" }
+        switch $el {
+            svg { append out "viewbox 0 0 [dict get $a width] [dict get $a height]\n"; continue }
+            rect {
+                set x [expr {[dict exists $a x] ? [dict get $a x] : 0}]
+                set y [expr {[dict exists $a y] ? [dict get $a y] : 0}]
+                append out $gc "rectangle $x,$y [expr {$x+[dict get $a width]}],[expr {$y+[dict get $a height]}]\n"
+            }
+            line { append out $gc "line [dict get $a x1],[dict get $a y1] [dict get $a x2],[dict get $a y2]\n" }
+            polyline {
+                if {[llength [dict get $a points]] < 2} continue
+                append out $gc "polyline [dict get $a points]\n"
+            }
+            text {
+                set t [string map {&lt; < &gt; > &amp; & ' \\' \\ \\\\} $body]
+                append out $gc "font '$font'\nfont-size [dict get $a font-size]\ntext-anchor [dict get $a text-anchor]\n"
+                if {[dict exists $a transform] && [regexp {rotate\(([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\)} [dict get $a transform] -> ang cx cy]} {
+                    append out "translate $cx,$cy\nrotate $ang\ntext [expr {[dict get $a x]-$cx}],[expr {[dict get $a y]-$cy}] '$t'\n"
+                } else {
+                    append out "text [dict get $a x],[dict get $a y] '$t'\n"
+                }
+            }
+            default continue
+        }
+        append out "pop graphic-context\n"
+    }
+    return $out
 }
 
 proc plot::xy {file title xl yl series args} {

@@ -12,6 +12,10 @@ if {[dict get $opt -set] ne "none"} { set cs [spec::corner_set [dict get $opt -s
 if {[dict get $opt -mc] > 0} {
     lappend cs {*}[corners::with_mc [spec::corner_set [dict get $opt -mcset]] [dict get $opt -mc]]
 }
+# a block may list convergence retry variants in blocks/<block>/retry.tcl
+set retry {}
+set rf [file join [bench::blockdir $block] retry.tcl]
+if {[file readable $rf]} { source $rf; set retry $::retry_variants }
 set t0 [clock milliseconds]
-set rows [bench::run $block $param $cs -dut [dict get $opt -dut] -out [dict get $opt -out]]
+set rows [bench::run $block $param $cs -dut [dict get $opt -dut] -out [dict get $opt -out] -retry $retry]
 puts "run_bench: $block $param: [llength $cs] corner(s), [llength $rows] measurement(s), [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s"

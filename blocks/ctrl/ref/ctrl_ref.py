@@ -8,8 +8,11 @@ Gaussian tails and runs the same nested search as the RTL.  Prints key=value
 lines: coarse, middle, fine, done, fail, thr_mV (the landing threshold).
 
 Stats keys: offset_mV ones_mV zeros_mV sigma_ones_mV sigma_zeros_mV window_bits;
-optional ctrl.max_csteps (the RTL parameter MAX_CSTEPS).  Keys starting with
-'expect.' or 'tb.' belong to the Icarus bench and are ignored here.
+optional ctrl.max_csteps (the RTL parameter MAX_CSTEPS) and offset_loop_mV: the
+offset the search sees while the coarse bank is at its zero code and the LA's
+analog offset loop is on (the co-simulation measures it on the transistor-level
+LA, blocks/ctrl/cosim/); without it offset_mV applies at every coarse code.
+Keys starting with 'expect.' or 'tb.' belong to the Icarus bench and are ignored.
 With --vh FILE it also writes a Verilog include for blocks/ctrl/tb/tb_ctrl.v.
 """
 import argparse, math, sys
@@ -43,7 +46,7 @@ def read_stats(path):
         if not sep:
             sys.exit(f"{path}:{n}: expected key=value")
         kv[k] = v
-    unknown = [k for k in kv if k not in STATS and k != "ctrl.max_csteps"
+    unknown = [k for k in kv if k not in STATS and k not in ("ctrl.max_csteps", "offset_loop_mV")
                and not k.startswith(("expect.", "tb.", "ctrl."))]
     missing = [k for k in STATS if k not in kv]
     if unknown or missing:
@@ -58,29 +61,44 @@ def p_above(mu, sigma, th):
     return 0.5 * (1.0 - math.erf((th - mu) / (sigma * math.sqrt(2.0))))
 
 
-def search(curve, st, max_csteps):
-    """Nested linear search on expected counts; mirrors amtrell_ctrl.v."""
+def search(curve, st, max_csteps, curve_loop=None):
+    """Nested linear search on expected counts; mirrors amtrell_ctrl.v.
+
+    curve_loop: middle and fine banks measured with the offset loop on and held
+    (shifts from the held threshold); used while coarse sits at its zero code
+    and offset_loop_mV is given, where the LA's banks need not add up with the
+    loop-off curve."""
     n = int(st["window_bits"])
-    off = float(st["offset_mV"])
-    mu1, mu0 = off + float(st["ones_mV"]), off + float(st["zeros_mV"])
     s1, s0 = float(st["sigma_ones_mV"]), float(st["sigma_zeros_mV"])
-    C, M, F = (curve[b] for b in BANKS)
+    C, M0, F0 = (curve[b] for b in BANKS)
     mid = {b: len(curve[b]) // 2 for b in BANKS}
 
-    def diff(th):   # ones - zeros expected in a DC-balanced window of n bits
+    def banks(c):
+        if curve_loop is not None and c == mid["coarse"] and "offset_loop_mV" in st:
+            return curve_loop["middle"], curve_loop["fine"]
+        return M0, F0
+
+    def offset(c):   # the offset loop is on only while coarse sits at its zero code
+        if c == mid["coarse"] and "offset_loop_mV" in st:
+            return float(st["offset_loop_mV"])
+        return float(st["offset_mV"])
+
+    def diff(th, c):   # ones - zeros expected in a DC-balanced window of n bits
+        mu1, mu0 = offset(c) + float(st["ones_mV"]), offset(c) + float(st["zeros_mV"])
         return n * (p_above(mu1, s1, th) + p_above(mu0, s0, th)) - n
 
-    def sweep(table, base):   # smallest |ones - zeros|; tie rule as in the RTL header
+    def sweep(table, base, c):   # smallest |ones - zeros|; tie rule as in the RTL header
         best, bm = 0, None
-        for c in sorted(table):
-            d = diff(base + table[c])
+        for code in sorted(table):
+            d = diff(base + table[code], c)
             if bm is None or abs(d) < bm or (abs(d) == bm and d > 0):
-                best, bm = c, abs(d)
+                best, bm = code, abs(d)
         return best
 
     c, steps = mid["coarse"], 0
     while True:
-        m = sweep(M, C[c] + F[mid["fine"]])
+        M, F = banks(c)
+        m = sweep(M, C[c] + F[mid["fine"]], c)
         top, bot = m == len(M) - 1, m == 0
         if not (top or bot):
             break
@@ -89,7 +107,7 @@ def search(curve, st, max_csteps):
             return dict(coarse=c, middle=len(M) - 1, fine=mid["fine"], done=0, fail=1,
                         thr_mV=C[c] + M[len(M) - 1] + F[mid["fine"]])
         c, steps = c + (1 if top else -1), steps + 1
-    f = sweep(F, C[c] + M[m])
+    f = sweep(F, C[c] + M[m], c)
     return dict(coarse=c, middle=m, fine=f, done=1, fail=0, thr_mV=C[c] + M[m] + F[f])
 
 
@@ -132,9 +150,12 @@ def main():
     ap.add_argument("curve")
     ap.add_argument("stats")
     ap.add_argument("--vh", help="also write a Verilog include for the Icarus bench")
+    ap.add_argument("--curve-loop", help="curve (same format) of the middle and fine banks with the "
+                    "offset loop on and held, used at the zero coarse code with offset_loop_mV")
     a = ap.parse_args()
     curve, st = read_curve(a.curve), read_stats(a.stats)
-    ref = search(curve, st, int(st.get("ctrl.max_csteps", 16)))
+    cl = read_curve(a.curve_loop) if a.curve_loop else None
+    ref = search(curve, st, int(st.get("ctrl.max_csteps", 16)), cl)
     for k, v in ref.items():
         print(f"{k}={v:.4f}" if isinstance(v, float) else f"{k}={v}")
     if a.vh:

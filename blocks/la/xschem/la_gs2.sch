@@ -1,0 +1,54 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Gain stage 2: 2 mA, Ra = Rb = 75 ohm (sw 0.3 V), RE = 20 ohm per side: the middle bank is cancelled at this stage's output, so the gain up to here stays near 6 and the stage stays linear over the bank's +-16 mV; the middle bank injects at the taps, the offset loop senses across Ra} -400 -520 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
+C {ipin.sym} -400 -370 0 0 {name=p2 lab=inn}
+C {opin.sym} -400 -340 0 0 {name=p3 lab=outp}
+C {opin.sym} -400 -310 0 0 {name=p4 lab=outn}
+C {ipin.sym} -400 -280 0 0 {name=p5 lab=ib}
+C {iopin.sym} -400 -250 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 -220 0 0 {name=p7 lab=vss}
+C {opin.sym} -400 -190 0 0 {name=p8 lab=xp}
+C {opin.sym} -400 -160 0 0 {name=p9 lab=xn}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RBP w=4e-6 l=0.885e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -330 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 0 -270 0 0 {name=l11 lab=xp}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RAP w=4e-6 l=0.885e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -230 0 0 {name=l12 lab=xp}
+C {lab_pin.sym} 0 -170 0 0 {name=l13 lab=outp}
+C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=RBN w=4e-6 l=0.885e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -330 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 200 -270 0 0 {name=l15 lab=xn}
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RAN w=4e-6 l=0.885e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -230 0 0 {name=l16 lab=xn}
+C {lab_pin.sym} 200 -170 0 0 {name=l17 lab=outn}
+C {sg13g2_pr/npn13G2.sym} -20 -60 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 0 -90 0 0 {name=l18 lab=outn}
+C {lab_pin.sym} -40 -60 0 1 {name=l19 lab=inp}
+C {lab_pin.sym} 0 -30 0 0 {name=l20 lab=tep}
+C {lab_pin.sym} 0 -60 0 0 {name=l21 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 260 -60 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 280 -90 0 0 {name=l22 lab=outp}
+C {lab_pin.sym} 240 -60 0 1 {name=l23 lab=inn}
+C {lab_pin.sym} 280 -30 0 0 {name=l24 lab=ten}
+C {lab_pin.sym} 280 -60 0 0 {name=l25 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 120 0 0 {name=QM model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 90 0 0 {name=l26 lab=ib}
+C {lab_pin.sym} -20 120 0 1 {name=l27 lab=ib}
+C {lab_pin.sym} 20 150 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 20 120 0 0 {name=l29 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 120 0 0 {name=QT[3:0] model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 220 90 0 0 {name=l30 lab=te}
+C {lab_pin.sym} 180 120 0 1 {name=l31 lab=ib}
+C {lab_pin.sym} 220 150 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 220 120 0 0 {name=l33 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 30 0 0 {name=REP w=10e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 0 0 0 {name=l90 lab=tep}
+C {lab_pin.sym} 0 60 0 0 {name=l91 lab=te}
+C {sg13g2_pr/rppd.sym} 280 30 0 0 {name=REN w=10e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 0 0 0 {name=l92 lab=ten}
+C {lab_pin.sym} 280 60 0 0 {name=l93 lab=te}

@@ -38,6 +38,23 @@ Every package the brief names is served here. The brief's Icarus route inside
 ngspice (d_cosim with Icarus) is not available in this ngspice build (no
 libvvp); the co-simulation uses Verilator through d_cosim and Icarus stand-alone.
 
+## Status (2026-12-16)
+
+| block | state | what `make test` holds |
+|---|---|---|
+| milestone 1 | done: table fixed, `doc/milestone1.md` generated | spec lint, checker failure cases, analysis short form |
+| layout groundwork | done (issue 3) | DRC, LVS, PEX of every device cell and the common-centroid pair, four planted faults |
+| supervisor | trips, hysteresis, reset timing, current pass at ci corners + extremes and 30-seed MC | `sup-test`; the joint yield runs **standalone** (LA gain not yet checked per seed, see below) |
+| ctrl | RTL, Icarus cases, Python reference, fault | `ctrl-test`; `cosim-short` + `cosim-fault` |
+| la | **not signed off** (issue 4 open) | `la-ci`: gain, bandwidth, loop cutoff at the ci corners; planted tail fault |
+
+Open LA problems, measured (the benches exist and run by `make la-test`, which fails today):
+
+- Core current 32.7 mA against 30 mA at hbt/res bcs, mos ff, 1.65 V, 125 C: the PTAT bias raises every tail by the absolute temperature (22.9 mA at typical).
+- The offset loop now senses the LA output (it must: sensing ahead of the middle bank, as first drawn, left stage 3-7 offsets uncorrected, 0.8-1.8 mV input-referred with an ideal loop). With mismatch its closed-loop operating point converges for most seeds (residual 0.01-0.14 mV on the seeds run), but for about 3 in 30 the DC solver lands on a latched, saturated solution and for others it needs the retry variants of `blocks/la/retry.tcl`; the gain MC that the supervisor's joint yield needs is therefore not in CI.
+- Because the loop senses the output it would, left on, also cancel the middle and fine banks over its time constant (about 1 us); the controller keeps it on while the coarse bank is at its zero code, so a long search with the loop on drifts. The controller should switch it off for the whole search; to be done with the LA sign-off.
+- The eye benches stop on "timestep too small" at the 500 mVpp overload at some corners; the bank bench takes about 6 minutes a corner.
+
 ## Layout of the repository
 
 See `DEVELOPERS.md`. In short: `blocks/<block>/{xschem,cace,layout,rtl,veriloga,doc}`,
@@ -71,5 +88,12 @@ extraction quirks). In simulation:
   Nx or m: matched devices and bank bits are built of separate unit instances.
 - npn13G2 has self-heating on: the gain below about 30 MHz is lower than the
   mid-band gain; gain figures are the minimum over 10 MHz - 1 GHz.
+- With mismatch, the LA's closed offset loop makes the operating point hard:
+  the LA templates use `.option noopiter` (straight to gmin stepping) and
+  `blocks/la/retry.tcl` reruns a deck that stops on "timestep too small"
+  with a 1e12 or 1e10 ohm node shunt; every retry is listed in
+  `build/results/<name>.retries`.
+- `nproc` follows OMP_NUM_THREADS: the bench runner's parallelism is
+  AMTRELL_JOBS, defaulting to nproc.
 - ngspice prints its gmin-stepping notes on stderr interleaved with stdout;
   the runner reads stdout only for results and checks both for errors.
