@@ -11,6 +11,11 @@ export TCLLIBPATH := $(ROOT)/tcl
 # benches call tcl/ scripts from ngspice's .control (shell tclsh ...)
 export AMTRELL_ROOT := $(ROOT)
 TCLSH           := tclsh
+# One ngspice per core, each single-threaded: ngspice's OpenMP threads next to
+# parallel decks oversubscribe the cores (a 2-core CI machine ran the cosim
+# 4x slower).  nproc follows OMP_NUM_THREADS, so it is read without it first.
+export AMTRELL_JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
+export OMP_NUM_THREADS := 1
 
 .DEFAULT_GOAL := all
 .PHONY: all test help clean

@@ -69,14 +69,14 @@ En inn cm d 0 -0.5
 setseed CACE\{iterations\}
 reset
 alter Vloop_en dc = 0
-* loop off: DC crossing.  The sweep starts at zero input (where the operating
-* point converges) and runs towards the crossing; then a fine sweep across it
+* loop off: DC crossing.  The sign of the output at zero input tells on which
+* side the crossing lies; a sweep over that side, then a fine sweep across it
 op
 let vo0 = v(outp)-v(outn)
 if vo0 > 0
-dc Vd 0 -20e-3 -0.5e-3
+dc Vd -20e-3 0.5e-3 0.5e-3
 else
-dc Vd 0 20e-3 0.5e-3
+dc Vd -0.5e-3 20e-3 0.5e-3
 end
 unlet tc
 meas dc tc when v(outp)=v(outn) cross=1
