@@ -50,7 +50,7 @@ C {devices/code_shown.sym} -600 200 0 0 {name=SIM only_toplevel=false value=".li
 .lib cornerMOShv.lib mos_CACE\{corner_mos\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
-.option gmin=1e-13 reltol=1e-4 itl1=1000 itl6=1000 noopiter
+.option gmin=1e-13 reltol=1e-4 itl1=1000 itl6=1000
 Bc0 c0 0 V=CACE\{vdd\}*(floor((v(code_coarse)+0.5)/1)-2*floor((v(code_coarse)+0.5)/2))
 Bc1 c1 0 V=CACE\{vdd\}*(floor((v(code_coarse)+0.5)/2)-2*floor((v(code_coarse)+0.5)/4))
 Bm0 m0 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/1)-2*floor((v(code_middle)+0.5)/2))
