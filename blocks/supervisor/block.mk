@@ -6,7 +6,7 @@ SUP_DIR   := $(ROOT)/blocks/supervisor
 SUP_BUILD := $(BUILD)/supervisor
 SUP_TCL   := $(TCLSH) $(SUP_DIR)/sup.tcl
 SUP_CHECK := $(TCLSH) $(ROOT)/tcl/check.tcl --block supervisor
-SUP_MC_CI  := 30
+SUP_MC_CI  := 20
 SUP_MC_ALL := 200
 SUP_CI_RES  = $(BUILD)/results/sup_ramp_ci.res $(BUILD)/results/sup_power_ci.res \
               $(BUILD)/results/sup_dip_ci.res $(BUILD)/results/sup_ramp_mc.res $(BUILD)/results/yield.res
@@ -40,7 +40,7 @@ sup-datasheet: tools  ## supervisor: typical + ci corners + 30-seed MC, writes b
 	  $(TCLSH) $(SUP_DIR)/yield.tcl; else $(TCLSH) $(SUP_DIR)/yield.tcl -standalone; fi
 	$(TCLSH) $(SUP_DIR)/doc.tcl
 
-# CI: spec ci corners + this block's extremes, 30 seeds (seeds 1-30, the
+# CI: spec ci corners + this block's extremes, 20 seeds (seeds 1-20, the
 # same as the LA's la_ac_mc), the joint yield against the LA's results, the
 # planted fault, the check.  The joint yield needs build/results/la_ac_mc.res
 # and build/la/vdd_gainfail.txt from la-feed; `make test` runs la-feed first
