@@ -671,13 +671,7 @@ proc cosim::curve_from_dc {cd} {
 
 # Normalise a curve file to shifts from each bank's zero code; return the text
 proc cosim::normalise_curve {f} {
-    set tab {}
-    foreach line [split [readfile $f] \n] {
-        set line [string trim [lindex [split $line #] 0]]
-        if {$line eq ""} continue
-        lassign $line b c v
-        dict set tab $b $c $v
-    }
+    set tab [cosim::curve_table $f]
     set L [list "# normalised from $f: shift from the zero code of each bank"]
     foreach {b n z} {coarse 4 2 middle 32 16 fine 8 4} {
         if {![dict exists $tab $b] || [dict size [dict get $tab $b]] != $n} { error "cosim: $f: bank $b must list codes 0..[expr {$n-1}] (the LA has 2/5/3 bits)" }
