@@ -35,8 +35,8 @@ set covf [expr {100.0 * $rng(fine) / $smax(middle)}]
 set cmsw [expr {max($cms(coarse), $cms(middle), $cms(fine))}]
 set fh [open $out w]
 foreach w {smin smax} {
-    upvar 0 $w s
-    puts $fh [join [list $s(coarse) $s(middle) $s(fine) $mono(coarse) $mono(middle) $mono(fine) $covm $covf $rng(coarse) $cmsw]]
+    upvar 0 $w sx
+    puts $fh [join [list $sx(coarse) $sx(middle) $sx(fine) $mono(coarse) $mono(middle) $mono(fine) $covm $covf $rng(coarse) $cmsw]]
 }
 close $fh
 set fh [open $out.curve w]

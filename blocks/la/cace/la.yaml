@@ -55,12 +55,13 @@ parameters:
       gain: {display: Gain, unit: dB, minimum: {value: 50}}
       bw: {display: Bandwidth, unit: GHz, minimum: {value: 7.0}}
       peak: {display: Peaking, unit: dB, maximum: {value: any}}
+      vout_dc: {display: Output DC left by the loop, unit: V, maximum: {value: any}}
     tool:
       ngspice:
         template: la_ac.sch
         format: ascii
         suffix: .data
-        variables: [gain, bw, peak]
+        variables: [gain, bw, peak, vout_dc]
     conditions:
       vdd: {enumerate: [1.35]}
 
@@ -82,13 +83,14 @@ parameters:
   la_current:
     display: Supply current
     spec:
-      idd: {display: Core current, unit: mA, maximum: {value: 30}}
+      idd: {display: Core current (the driver's termination current excluded), unit: mA, maximum: {value: 30}}
+      iterm: {display: Input termination current (the driver's tail current), unit: mA, maximum: {value: any}}
     tool:
       ngspice:
         template: la_current.sch
         format: ascii
         suffix: .data
-        variables: [idd]
+        variables: [idd, iterm]
 
   la_vce:
     display: Highest HBT VCE at VDD 1.65 V (every HBT of the netlist)

@@ -176,10 +176,8 @@ C {lab_pin.sym} 510 790 0 1 {name=l156 lab=f2}
 C {lab_pin.sym} 690 970 0 0 {name=l157 lab=f2p}
 C {lab_pin.sym} 690 990 0 0 {name=l158 lab=f2n}
 C {la_loop.sym} 0 800 0 0 {name=XLOOP}
-C {lab_pin.sym} -90 750 0 1 {name=l159 lab=outn}
-C {lab_pin.sym} -90 770 0 1 {name=l160 lab=outp}
-C {lab_pin.sym} -90 790 0 1 {name=l161 lab=outp}
-C {lab_pin.sym} -90 810 0 1 {name=l162 lab=outn}
+C {lab_pin.sym} -90 750 0 1 {name=l159 lab=outp}
+C {lab_pin.sym} -90 770 0 1 {name=l160 lab=outn}
 C {lab_pin.sym} 90 750 0 0 {name=l163 lab=o0p}
 C {lab_pin.sym} 90 770 0 0 {name=l164 lab=o0n}
 C {lab_pin.sym} -90 830 0 1 {name=l165 lab=loop_en}

@@ -12,17 +12,11 @@ L 4 70 -70 70 70 {}
 L 4 70 70 -70 70 {}
 L 4 -70 70 -70 -70 {}
 L 7 -90 -50 -70 -50 {}
-B 5 -92.5 -52.5 -87.5 -47.5 {name=sxp dir=in}
-T {sxp} -66 -56 0 0 0.15 0.15 {}
+B 5 -92.5 -52.5 -87.5 -47.5 {name=sp dir=in}
+T {sp} -66 -56 0 0 0.15 0.15 {}
 L 7 -90 -30 -70 -30 {}
-B 5 -92.5 -32.5 -87.5 -27.5 {name=sxn dir=in}
-T {sxn} -66 -36 0 0 0.15 0.15 {}
-L 7 -90 -10 -70 -10 {}
-B 5 -92.5 -12.5 -87.5 -7.5 {name=syp dir=in}
-T {syp} -66 -16 0 0 0.15 0.15 {}
-L 7 -90 10 -70 10 {}
-B 5 -92.5 7.5 -87.5 12.5 {name=syn dir=in}
-T {syn} -66 4 0 0 0.15 0.15 {}
+B 5 -92.5 -32.5 -87.5 -27.5 {name=sn dir=in}
+T {sn} -66 -36 0 0 0.15 0.15 {}
 L 7 -90 30 -70 30 {}
 B 5 -92.5 27.5 -87.5 32.5 {name=loop_en dir=in}
 T {loop_en} -66 24 0 0 0.15 0.15 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {la_banks: every code of every bank, the other banks at zero code, offset loop off. A DC sweep of the differential input per code (a window around the predicted threshold, then a fine sweep across the crossing) finds the input-referred threshold of each code; steps, monotonicity, coverage of the coarser bank's step, the coarse range and the common-mode shift of each injection node follow. Line 1 of the result holds the smallest steps, line 2 the largest.} -600 -700 0 0 0.3 0.3 {}
+T {la_banks: every code of every bank, the other banks at zero code, offset loop off. From the zero-code threshold (la_threshold.ctl), one nested DC sweep per bank (input inner, code outer) and the zero crossing of a node after the bank's injection (tcl/bank_cross.tcl) give each code's input-referred threshold; steps, monotonicity, coverage of the coarser bank's step and the injection node's common mode over the codes follow (tcl/bank_scan.tcl).} -600 -700 0 0 0.3 0.3 {}
 C {la.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 90.0 -120.0 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 90.0 -100.0 0 0 {name=l2 lab=outn}
@@ -26,9 +26,9 @@ C {lab_pin.sym} -90.0 100.0 0 1 {name=l17 lab=f2}
 C {devices/vsource.sym} -500 -300 0 0 {name=Vvdd value=CACE\{vdd\}}
 C {lab_pin.sym} -500 -330 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} -500 -270 0 0 {name=l19 lab=0}
-C {devices/vsource.sym} -400 -300 0 0 {name=Vloop_en value=CACE[CACE\{loop_en=1\}*CACE\{vdd\}]}
+C {devices/vsource.sym} -400 -300 0 0 {name=Vloop_en value=CACE[(CACE\{loop_en=1\}-1)*CACE\{vdd\}]}
 C {lab_pin.sym} -400 -330 0 0 {name=l20 lab=loop_en}
-C {lab_pin.sym} -400 -270 0 0 {name=l21 lab=0}
+C {lab_pin.sym} -400 -270 0 0 {name=l21 lab=vdd}
 C {devices/vsource.sym} -300 -300 0 0 {name=Vcode_coarse value=CACE\{code_coarse=2\}}
 C {lab_pin.sym} -300 -330 0 0 {name=l22 lab=code_coarse}
 C {lab_pin.sym} -300 -270 0 0 {name=l23 lab=0}
@@ -50,79 +50,58 @@ C {devices/code_shown.sym} -600 200 0 0 {name=SIM only_toplevel=false value=".li
 .lib cornerMOShv.lib mos_CACE\{corner_mos\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
-.option gmin=1e-13 reltol=1e-4 itl1=1000 itl6=1000
-Bc0 c0 0 V=CACE\{vdd\}*(floor((v(code_coarse)+0.5)/1)-2*floor((v(code_coarse)+0.5)/2))
-Bc1 c1 0 V=CACE\{vdd\}*(floor((v(code_coarse)+0.5)/2)-2*floor((v(code_coarse)+0.5)/4))
-Bm0 m0 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/1)-2*floor((v(code_middle)+0.5)/2))
-Bm1 m1 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/2)-2*floor((v(code_middle)+0.5)/4))
-Bm2 m2 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/4)-2*floor((v(code_middle)+0.5)/8))
-Bm3 m3 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/8)-2*floor((v(code_middle)+0.5)/16))
-Bm4 m4 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/16)-2*floor((v(code_middle)+0.5)/32))
-Bf0 f0 0 V=CACE\{vdd\}*(floor((v(code_fine)+0.5)/1)-2*floor((v(code_fine)+0.5)/2))
-Bf1 f1 0 V=CACE\{vdd\}*(floor((v(code_fine)+0.5)/2)-2*floor((v(code_fine)+0.5)/4))
-Bf2 f2 0 V=CACE\{vdd\}*(floor((v(code_fine)+0.5)/4)-2*floor((v(code_fine)+0.5)/8))
-Vcm cm 0 CACE[CACE\{vdd\}-0.1]
-Vd d 0 0
-Ep inp cm d 0 0.5
-En inn cm d 0 -0.5
+.option klu reltol=1e-4 itl1=1000 itl2=500 itl6=1000
+Bc0 c0 0 V=v(vdd)*(floor((v(code_coarse)+0.5)/1)-2*floor((v(code_coarse)+0.5)/2))
+Bc1 c1 0 V=v(vdd)*(floor((v(code_coarse)+0.5)/2)-2*floor((v(code_coarse)+0.5)/4))
+Bm0 m0 0 V=v(vdd)*(floor((v(code_middle)+0.5)/1)-2*floor((v(code_middle)+0.5)/2))
+Bm1 m1 0 V=v(vdd)*(floor((v(code_middle)+0.5)/2)-2*floor((v(code_middle)+0.5)/4))
+Bm2 m2 0 V=v(vdd)*(floor((v(code_middle)+0.5)/4)-2*floor((v(code_middle)+0.5)/8))
+Bm3 m3 0 V=v(vdd)*(floor((v(code_middle)+0.5)/8)-2*floor((v(code_middle)+0.5)/16))
+Bm4 m4 0 V=v(vdd)*(floor((v(code_middle)+0.5)/16)-2*floor((v(code_middle)+0.5)/32))
+Bf0 f0 0 V=v(vdd)*(floor((v(code_fine)+0.5)/1)-2*floor((v(code_fine)+0.5)/2))
+Bf1 f1 0 V=v(vdd)*(floor((v(code_fine)+0.5)/2)-2*floor((v(code_fine)+0.5)/4))
+Bf2 f2 0 V=v(vdd)*(floor((v(code_fine)+0.5)/4)-2*floor((v(code_fine)+0.5)/8))
+* input driver: a 50 ohm source per side (CML driver or TIA) with its EMF at
+* vdd - 0.2 V; with the on-chip 50 ohm terminations to vdd the pins sit at
+* vdd - 0.1 V (spec vcm_in_drop); v(inp) - v(inn) = v(d) = Vdc + Vd - Vdn
+* (Vdc a DC offset, Vd swept and AC, Vdn swept: a sweep that starts at zero
+* reaches either side in ascending order)
+Vcm cm vdd -0.2
+Vdc d0 0 dc 0
+Vd d1 d0 dc 0 ac 1
+Vdn d1 d dc 0
+Ep sp cm d 0 1
+En sn cm d 0 -1
+Rsp sp inp 50
+Rsn sn inn 50
 .control
 setseed CACE\{iterations\}
 reset
-alter Vloop_en dc = 0
+alter Vloop_en dc = -CACE\{vdd\}
+let thr_nudge = 0
+.endc
+.include $AMTRELL_ROOT/blocks/la/cace/templates/la_threshold.ctl
+.control
+* The input now sits at the zero-code threshold th_s (Vdc).  Per bank one
+* nested DC sweep, the input inner and the code outer: each code starts from
+* the last point of the one before (no fresh operating point per code).  The
+* observed node follows the bank and stays linear over several of its steps:
+* o2 for the coarse bank (20 mV steps; about 7x from the input, linear over
+* +-40 mV), o3 for the middle bank (about 17x, +-16 mV) and o4 for the fine
+* bank (about 45x, +-6 mV); about ten points per linear range.
 set out = CACE\{simpath\}/thresholds.txt
 shell rm -f $out
-* per bank (index 1..3): name, injection node, zero code, code count, nominal step (V)
-set banks = ( coarse middle fine )
-set nps = ( x1.xcore.x0p x1.xcore.x2p x1.xcore.x4p )
-set nns = ( x1.xcore.x0n x1.xcore.x2n x1.xcore.x4n )
-compose zcs values 0 2 16 4
-compose ncs values 0 4 32 8
-compose sts values 0 20e-3 1e-3 0.2e-3
-let th0 = 0
-foreach j 1 2 3
-  set b = $banks[$j]
-  set np = $nps[$j]
-  set nn = $nns[$j]
-  let zc = zcs[$j]
-  let nc = ncs[$j]
-  let st = sts[$j]
-  foreach dir -1 1
-    let c = zc
-    let pred = th0
-    let win = 1.5*st
-    if $j = 1
-      let pred = 0
-      let win = 15e-3
-    end
-    while (c >= 0) & (c < nc)
-      alter Vcode_$b dc = $&c
-* locate the crossing in a window around the predicted threshold, then resolve it
-      let lo = pred - win
-      let hi = pred + win
-      let stp = win/15
-      dc Vd $&lo $&hi $&stp
-      unlet tc
-      meas dc tc when v(outp)=v(outn) cross=1
-      let lo = tc - stp
-      let hi = tc + stp
-      let fs = stp/40
-      dc Vd $&lo $&hi $&fs
-      unlet th
-      meas dc th when v(outp)=v(outn) cross=1
-      meas dc yp find v($np) at=th
-      meas dc yn find v($nn) at=th
-      let thm = th*1000
-      let ym = (yp+yn)*500
-      echo $b $&c $&thm $&ym >> $out
-      if c = zc
-        let th0 = th
-      end
-      let pred = th + $dir*st
-      let c = c + $dir
-    end
-  end
-  alter Vcode_$b dc = $&zc
-end
-shell tclsh $AMTRELL_ROOT/tcl/bank_scan.tcl CACE\{simpath\}/thresholds.txt CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+dc Vd -50e-3 50e-3 4e-3 Vcode_coarse 0 3 1
+wrdata CACE\{simpath\}/bank_coarse.txt v(x1.xcore.o2p)-v(x1.xcore.o2n) v(x1.xcore.x0p)+v(x1.xcore.x0n)
+shell tclsh $AMTRELL_ROOT/tcl/bank_cross.tcl CACE\{simpath\}/bank_coarse.txt coarse 4 $th_s $out
+alter Vcode_coarse dc = 2
+dc Vd -18e-3 18e-3 2e-3 Vcode_middle 0 31 1
+wrdata CACE\{simpath\}/bank_middle.txt v(x1.xcore.o3p)-v(x1.xcore.o3n) v(x1.xcore.x2p)+v(x1.xcore.x2n)
+shell tclsh $AMTRELL_ROOT/tcl/bank_cross.tcl CACE\{simpath\}/bank_middle.txt middle 32 $th_s $out
+alter Vcode_middle dc = 16
+dc Vd -1.2e-3 1.2e-3 0.2e-3 Vcode_fine 0 7 1
+wrdata CACE\{simpath\}/bank_fine.txt v(x1.xcore.o4p)-v(x1.xcore.o4n) v(x1.xcore.x4p)+v(x1.xcore.x4n)
+shell tclsh $AMTRELL_ROOT/tcl/bank_cross.tcl CACE\{simpath\}/bank_fine.txt fine 8 $th_s $out
+shell tclsh $AMTRELL_ROOT/tcl/bank_scan.tcl $out CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

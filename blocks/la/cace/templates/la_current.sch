@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {la_current: supply current of the whole LA (core, bias, offset loop) at the operating point, inputs at their common mode.} -600 -700 0 0 0.3 0.3 {}
+T {la_current: supply current of the whole LA (core, bias, offset loop, code drivers) at the operating point, loop on, inputs at their common mode. The input driver's termination current (iterm, 2 mA per side at the 0.1 V drop) is the driver's tail current and is reported apart.} -600 -700 0 0 0.3 0.3 {}
 C {la.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 90.0 -120.0 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 90.0 -100.0 0 0 {name=l2 lab=outn}
@@ -26,9 +26,9 @@ C {lab_pin.sym} -90.0 100.0 0 1 {name=l17 lab=f2}
 C {devices/vsource.sym} -500 -300 0 0 {name=Vvdd value=CACE\{vdd\}}
 C {lab_pin.sym} -500 -330 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} -500 -270 0 0 {name=l19 lab=0}
-C {devices/vsource.sym} -400 -300 0 0 {name=Vloop_en value=CACE[CACE\{loop_en=1\}*CACE\{vdd\}]}
+C {devices/vsource.sym} -400 -300 0 0 {name=Vloop_en value=CACE[(CACE\{loop_en=1\}-1)*CACE\{vdd\}]}
 C {lab_pin.sym} -400 -330 0 0 {name=l20 lab=loop_en}
-C {lab_pin.sym} -400 -270 0 0 {name=l21 lab=0}
+C {lab_pin.sym} -400 -270 0 0 {name=l21 lab=vdd}
 C {devices/vsource.sym} -300 -300 0 0 {name=Vcode_coarse value=CACE\{code_coarse=2\}}
 C {lab_pin.sym} -300 -330 0 0 {name=l22 lab=code_coarse}
 C {lab_pin.sym} -300 -270 0 0 {name=l23 lab=0}
@@ -50,26 +50,39 @@ C {devices/code_shown.sym} -600 200 0 0 {name=SIM only_toplevel=false value=".li
 .lib cornerMOShv.lib mos_CACE\{corner_mos\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
-.option gmin=1e-13 reltol=1e-4 itl1=1000 itl6=1000 noopiter
-Bc0 c0 0 V=CACE\{vdd\}*(floor((v(code_coarse)+0.5)/1)-2*floor((v(code_coarse)+0.5)/2))
-Bc1 c1 0 V=CACE\{vdd\}*(floor((v(code_coarse)+0.5)/2)-2*floor((v(code_coarse)+0.5)/4))
-Bm0 m0 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/1)-2*floor((v(code_middle)+0.5)/2))
-Bm1 m1 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/2)-2*floor((v(code_middle)+0.5)/4))
-Bm2 m2 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/4)-2*floor((v(code_middle)+0.5)/8))
-Bm3 m3 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/8)-2*floor((v(code_middle)+0.5)/16))
-Bm4 m4 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/16)-2*floor((v(code_middle)+0.5)/32))
-Bf0 f0 0 V=CACE\{vdd\}*(floor((v(code_fine)+0.5)/1)-2*floor((v(code_fine)+0.5)/2))
-Bf1 f1 0 V=CACE\{vdd\}*(floor((v(code_fine)+0.5)/2)-2*floor((v(code_fine)+0.5)/4))
-Bf2 f2 0 V=CACE\{vdd\}*(floor((v(code_fine)+0.5)/4)-2*floor((v(code_fine)+0.5)/8))
-Vcm cm 0 CACE[CACE\{vdd\}-0.1]
-Vd d 0 dc 0 ac 1
-Ep inp cm d 0 0.5
-En inn cm d 0 -0.5
+.option klu reltol=1e-4 itl1=1000 itl2=500 itl6=1000
+Bc0 c0 0 V=v(vdd)*(floor((v(code_coarse)+0.5)/1)-2*floor((v(code_coarse)+0.5)/2))
+Bc1 c1 0 V=v(vdd)*(floor((v(code_coarse)+0.5)/2)-2*floor((v(code_coarse)+0.5)/4))
+Bm0 m0 0 V=v(vdd)*(floor((v(code_middle)+0.5)/1)-2*floor((v(code_middle)+0.5)/2))
+Bm1 m1 0 V=v(vdd)*(floor((v(code_middle)+0.5)/2)-2*floor((v(code_middle)+0.5)/4))
+Bm2 m2 0 V=v(vdd)*(floor((v(code_middle)+0.5)/4)-2*floor((v(code_middle)+0.5)/8))
+Bm3 m3 0 V=v(vdd)*(floor((v(code_middle)+0.5)/8)-2*floor((v(code_middle)+0.5)/16))
+Bm4 m4 0 V=v(vdd)*(floor((v(code_middle)+0.5)/16)-2*floor((v(code_middle)+0.5)/32))
+Bf0 f0 0 V=v(vdd)*(floor((v(code_fine)+0.5)/1)-2*floor((v(code_fine)+0.5)/2))
+Bf1 f1 0 V=v(vdd)*(floor((v(code_fine)+0.5)/2)-2*floor((v(code_fine)+0.5)/4))
+Bf2 f2 0 V=v(vdd)*(floor((v(code_fine)+0.5)/4)-2*floor((v(code_fine)+0.5)/8))
+* input driver: a 50 ohm source per side (CML driver or TIA) with its EMF at
+* vdd - 0.2 V; with the on-chip 50 ohm terminations to vdd the pins sit at
+* vdd - 0.1 V (spec vcm_in_drop); v(inp) - v(inn) = v(d) = Vdc + Vd - Vdn
+* (Vdc a DC offset, Vd swept and AC, Vdn swept: a sweep that starts at zero
+* reaches either side in ascending order)
+Vcm cm vdd -0.2
+Vdc d0 0 dc 0
+Vd d1 d0 dc 0 ac 1
+Vdn d1 d dc 0
+Ep sp cm d 0 1
+En sn cm d 0 -1
+Rsp sp inp 50
+Rsn sn inn 50
 .control
 setseed CACE\{iterations\}
 reset
 op
+* Vvdd feeds the LA's own current only: the driver's termination current
+* (vdd, on-chip 50 ohm, pin, the driver's 50 ohm) returns to vdd through
+* Vcm, as a driver's tail current is set by the driver, not by the LA
 let idd = -i(Vvdd)*1000
-echo $&idd > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let iterm = ((v(inp)-v(sp))+(v(inn)-v(sn)))/50*1000
+echo $&idd $&iterm > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

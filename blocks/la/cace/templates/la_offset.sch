@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {la_offset: input-referred offset from a DC servo (bench only) that drives the input until the output difference is zero; banks at zero code; loop on (row offset_resid) and off (row offset_raw); fixed-seed mismatch Monte Carlo.} -600 -700 0 0 0.3 0.3 {}
+T {la_offset: input-referred offset, banks at zero code, fixed-seed mismatch Monte Carlo. Loop on, settled (row offset_resid): the output's DC over the mid-band gain. Loop off (row offset_raw): the input at which the output crosses zero (la_threshold.ctl).} -600 -700 0 0 0.3 0.3 {}
 C {la.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 90.0 -120.0 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 90.0 -100.0 0 0 {name=l2 lab=outn}
@@ -26,9 +26,9 @@ C {lab_pin.sym} -90.0 100.0 0 1 {name=l17 lab=f2}
 C {devices/vsource.sym} -500 -300 0 0 {name=Vvdd value=CACE\{vdd\}}
 C {lab_pin.sym} -500 -330 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} -500 -270 0 0 {name=l19 lab=0}
-C {devices/vsource.sym} -400 -300 0 0 {name=Vloop_en value=CACE[CACE\{loop_en=1\}*CACE\{vdd\}]}
+C {devices/vsource.sym} -400 -300 0 0 {name=Vloop_en value=CACE[(CACE\{loop_en=1\}-1)*CACE\{vdd\}]}
 C {lab_pin.sym} -400 -330 0 0 {name=l20 lab=loop_en}
-C {lab_pin.sym} -400 -270 0 0 {name=l21 lab=0}
+C {lab_pin.sym} -400 -270 0 0 {name=l21 lab=vdd}
 C {devices/vsource.sym} -300 -300 0 0 {name=Vcode_coarse value=CACE\{code_coarse=2\}}
 C {lab_pin.sym} -300 -330 0 0 {name=l22 lab=code_coarse}
 C {lab_pin.sym} -300 -270 0 0 {name=l23 lab=0}
@@ -50,69 +50,52 @@ C {devices/code_shown.sym} -600 200 0 0 {name=SIM only_toplevel=false value=".li
 .lib cornerMOShv.lib mos_CACE\{corner_mos\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
-.option gmin=1e-13 reltol=1e-4 itl1=1000 itl6=1000 noopiter
-Bc0 c0 0 V=CACE\{vdd\}*(floor((v(code_coarse)+0.5)/1)-2*floor((v(code_coarse)+0.5)/2))
-Bc1 c1 0 V=CACE\{vdd\}*(floor((v(code_coarse)+0.5)/2)-2*floor((v(code_coarse)+0.5)/4))
-Bm0 m0 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/1)-2*floor((v(code_middle)+0.5)/2))
-Bm1 m1 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/2)-2*floor((v(code_middle)+0.5)/4))
-Bm2 m2 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/4)-2*floor((v(code_middle)+0.5)/8))
-Bm3 m3 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/8)-2*floor((v(code_middle)+0.5)/16))
-Bm4 m4 0 V=CACE\{vdd\}*(floor((v(code_middle)+0.5)/16)-2*floor((v(code_middle)+0.5)/32))
-Bf0 f0 0 V=CACE\{vdd\}*(floor((v(code_fine)+0.5)/1)-2*floor((v(code_fine)+0.5)/2))
-Bf1 f1 0 V=CACE\{vdd\}*(floor((v(code_fine)+0.5)/2)-2*floor((v(code_fine)+0.5)/4))
-Bf2 f2 0 V=CACE\{vdd\}*(floor((v(code_fine)+0.5)/4)-2*floor((v(code_fine)+0.5)/8))
-Vcm cm 0 CACE[CACE\{vdd\}-0.1]
-Vd d 0 dc 0 ac 1
-Ep inp cm d 0 0.5
-En inn cm d 0 -0.5
+.option klu reltol=1e-4 itl1=1000 itl2=500 itl6=1000
+Bc0 c0 0 V=v(vdd)*(floor((v(code_coarse)+0.5)/1)-2*floor((v(code_coarse)+0.5)/2))
+Bc1 c1 0 V=v(vdd)*(floor((v(code_coarse)+0.5)/2)-2*floor((v(code_coarse)+0.5)/4))
+Bm0 m0 0 V=v(vdd)*(floor((v(code_middle)+0.5)/1)-2*floor((v(code_middle)+0.5)/2))
+Bm1 m1 0 V=v(vdd)*(floor((v(code_middle)+0.5)/2)-2*floor((v(code_middle)+0.5)/4))
+Bm2 m2 0 V=v(vdd)*(floor((v(code_middle)+0.5)/4)-2*floor((v(code_middle)+0.5)/8))
+Bm3 m3 0 V=v(vdd)*(floor((v(code_middle)+0.5)/8)-2*floor((v(code_middle)+0.5)/16))
+Bm4 m4 0 V=v(vdd)*(floor((v(code_middle)+0.5)/16)-2*floor((v(code_middle)+0.5)/32))
+Bf0 f0 0 V=v(vdd)*(floor((v(code_fine)+0.5)/1)-2*floor((v(code_fine)+0.5)/2))
+Bf1 f1 0 V=v(vdd)*(floor((v(code_fine)+0.5)/2)-2*floor((v(code_fine)+0.5)/4))
+Bf2 f2 0 V=v(vdd)*(floor((v(code_fine)+0.5)/4)-2*floor((v(code_fine)+0.5)/8))
+* input driver: a 50 ohm source per side (CML driver or TIA) with its EMF at
+* vdd - 0.2 V; with the on-chip 50 ohm terminations to vdd the pins sit at
+* vdd - 0.1 V (spec vcm_in_drop); v(inp) - v(inn) = v(d) = Vdc + Vd - Vdn
+* (Vdc a DC offset, Vd swept and AC, Vdn swept: a sweep that starts at zero
+* reaches either side in ascending order)
+Vcm cm vdd -0.2
+Vdc d0 0 dc 0
+Vd d1 d0 dc 0 ac 1
+Vdn d1 d dc 0
+Ep sp cm d 0 1
+En sn cm d 0 -1
+Rsp sp inp 50
+Rsn sn inn 50
 .control
 setseed CACE\{iterations\}
 reset
-alter Vloop_en dc = 0
-* loop off: DC crossing.  The sign of the output at zero input tells on which
-* side the crossing lies; a sweep over that side, then a fine sweep across it
+let thr_nudge = 0
+* Loop on, settled.  The loop leaves the output at vo_on; data,
+* far faster than the loop, see the mid-band gain a100 (at 100 MHz, above
+* the loop's crossover and the self-heating corner, below the chain's
+* bandwidth), so the input-referred threshold is vo_on / a100.  The estimate
+* is conservative where the output is compressed (the local slope is lower).
 op
-let vo0 = v(outp)-v(outn)
-if vo0 > 0
-dc Vd -20e-3 0.5e-3 0.5e-3
-else
-dc Vd -0.5e-3 20e-3 0.5e-3
-end
-unlet tc
-meas dc tc when v(outp)=v(outn) cross=1
-let lo = tc - 0.3e-3
-let hi = tc + 0.3e-3
-dc Vd $&lo $&hi 15e-6
-unlet toff
-meas dc toff when v(outp)=v(outn) cross=1
-* a measurement lives in its plot: keep it as a string before the next analysis
-let a_off = abs(toff)*1000
-set s_off = \"$&a_off\"
-alter Vd dc = 0
-alter Vloop_en dc = CACE\{vdd\}
-* loop on: the operating point at zero input is the settled loop.  The
-* threshold a data signal sees (the loop is far slower than the data) is the
-* DC output of a linear stage over its gain at 100 MHz (above the loop
-* cutoff, below the chain's bandwidth): stage 5 if it is linear (< 0.15 V),
-* else stage 4, else stage 3; 99 if none is (the check then fails)
-op
-let v5 = v(x1.xcore.o5p)-v(x1.xcore.o5n)
-let v4 = v(x1.xcore.o4p)-v(x1.xcore.o4n)
-let v3 = v(x1.xcore.o3p)-v(x1.xcore.o3n)
-set s_v5 = \"$&v5\"
-set s_v4 = \"$&v4\"
-set s_v3 = \"$&v3\"
+let vo_on = v(outp)-v(outn)
+set vo_on_s = \"$&vo_on\"
 ac lin 1 100e6 100e6
-let a_on = 99
-if abs($s_v3) < 0.15
-let a_on = abs(1000*$s_v3/real(v(x1.xcore.o3p)-v(x1.xcore.o3n)))
-end
-if abs($s_v4) < 0.15
-let a_on = abs(1000*$s_v4/real(v(x1.xcore.o4p)-v(x1.xcore.o4n)))
-end
-if abs($s_v5) < 0.15
-let a_on = abs(1000*$s_v5/real(v(x1.xcore.o5p)-v(x1.xcore.o5n)))
-end
-echo $&a_on $s_off > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let a100 = abs(v(outp)-v(outn))
+let res_on = abs($vo_on_s)/a100*1000
+set res_s = \"$&res_on\"
+* loop off: the raw offset, the input at which the output crosses zero
+alter Vloop_en dc = -CACE\{vdd\}
+.endc
+.include $AMTRELL_ROOT/blocks/la/cace/templates/la_threshold.ctl
+.control
+let a_off = abs($th_s)*1000
+echo $res_s $&a_off > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
