@@ -10,10 +10,17 @@ namespace eval ngspice {
 
 # Prepare a run folder: ngspice finds the kit's OSDI models through the
 # .spiceinit beside the deck (the kit documents this; $PDK picks the kit).
+# ngspice 45 runs two OpenMP threads whatever OMP_NUM_THREADS says (its
+# init default); the copy sets one thread, so one deck a core fills the
+# cores without oversubscribing them (measured: same wall time, half the CPU).
 proc ngspice::rundir {dir} {
     file mkdir $dir
     set init [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice .spiceinit]
-    file copy -force $init [file join $dir .spiceinit]
+    set fh [open $init]; set text [read $fh]; close $fh
+    set fh [open [file join $dir .spiceinit] w]
+    puts -nonewline $fh $text
+    puts $fh "\n* one OpenMP thread per ngspice run (Amtrell)\nset num_threads=1"
+    close $fh
     return $dir
 }
 
@@ -21,9 +28,9 @@ proc ngspice::cores {} {
     variable jobs
     if {$jobs > 0} { return $jobs }
     if {[info exists ::env(AMTRELL_JOBS)] && $::env(AMTRELL_JOBS) > 0} { return $::env(AMTRELL_JOBS) }
-    # each ngspice runs two threads: half the cores is the fastest measured
-    if {[catch {exec nproc} n]} { set n 2 }
-    return [expr {max(1, $n / 2)}]
+    # one single-threaded ngspice per core (rundir sets num_threads=1)
+    if {[catch {exec env -u OMP_NUM_THREADS nproc} n]} { set n 2 }
+    return [expr {max(1, $n)}]
 }
 
 # Check a finished log; return the list of {name value} pairs it reported.
