@@ -20,6 +20,10 @@ export OMP_NUM_THREADS := 1
 .DEFAULT_GOAL := all
 .PHONY: all test help clean
 
+# The CI form: a block.mk asks `ifeq ($(IN_TEST),1)` for what differs in it
+# (make test runs each target in a sub-make with AMTRELL_IN_TEST=1).
+IN_TEST := $(if $(filter test,$(MAKECMDGOALS)),1,$(AMTRELL_IN_TEST))
+
 # Blocks and shared parts add themselves to these lists in their block.mk.
 ALL_TARGETS  :=
 TEST_TARGETS :=
@@ -31,8 +35,18 @@ include mk/analysis.mk
 include $(sort $(wildcard blocks/*/block.mk))
 
 all: tools $(ALL_TARGETS)   ## characterise every block at typical, write datasheets
-test: tools $(TEST_TARGETS) ## CI form: every check that must pass on a landing
-	@echo "make test: all checks passed"
+# make test runs the checks one after the other (each fills the cores with
+# its own ngspice runs), goes on past a failed one so that one run shows
+# every failure, prints each target's time, and fails if any target failed.
+test: tools ## CI form: every check that must pass on a landing
+	@mkdir -p $(BUILD); rm -f $(BUILD)/test_times.txt; fail=""; \
+	for t in $(TEST_TARGETS); do s=$$(date +%s); \
+	  if $(MAKE) --no-print-directory $$t AMTRELL_IN_TEST=1; then r=ok; else r=FAILED; fail="$$fail $$t"; fi; \
+	  printf '  %-16s %6d s  %s\n' $$t $$(( $$(date +%s) - s )) $$r >> $(BUILD)/test_times.txt; \
+	done; \
+	echo "make test: time per target"; cat $(BUILD)/test_times.txt; \
+	if [ -n "$$fail" ]; then echo "make test: FAILED:$$fail"; exit 1; fi; \
+	echo "make test: all checks passed"
 
 help:
 	@echo "Amtrell targets:"

@@ -75,8 +75,8 @@ TEST_TARGETS += ctrl-test
 # PASS/FAIL line per check (exit 1 on a failed check, 2 on a simulator or set-up error).
 # Cases: tests/cases/ctrl_cosim/*.cosim (offset_mV, window_bits, optional expect.done/fail).
 # CI short form: short.cosim (one offset, window 4: a coarse step 2 -> 3 and a landing).
-# Two ngspice decks at a time (each runs two threads): the CI budget is 2 cores.
-COSIM_JOBS  ?= 2
+# One single-threaded ngspice per core (AMTRELL_JOBS, from the top Makefile).
+COSIM_JOBS  ?= $(AMTRELL_JOBS)
 COSIM       := AMTRELL_JOBS=$(COSIM_JOBS) $(TCLSH) $(CTRL_DIR)/cosim/cosim.tcl -cachedir $(CTRL_BUILD)/cosim_cache
 COSIM_CASES := $(ROOT)/tests/cases/ctrl_cosim
 COSIM_ALL   := $(sort $(wildcard $(COSIM_CASES)/*.cosim))
@@ -116,10 +116,3 @@ cosim: tools  ## ctrl: full co-simulation: every offset of tests/cases/ctrl_cosi
 	    echo "cosim: ERROR: the planted fault was not caught (exit $$rc)"; exit 1; fi
 
 TEST_TARGETS += cosim-short cosim-fault
-# In make test the LA bank bench does not run yet (issue 4 open), so the cosim
-# measures its own curve from the LA netlist (build/la/transfer_typ.txt is
-# used when it exists and is newer than the LA schematics).
-ifneq ($(filter test,$(MAKECMDGOALS)),)
-# one after the other (2 ngspice at a time in all; the fault reuses the curve cache)
-cosim-fault: | cosim-short
-endif

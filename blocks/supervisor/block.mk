@@ -55,7 +55,7 @@ SUP_YIELD_STANDALONE ?= 0
 SUP_YIELD_OPT = $(if $(filter 1,$(SUP_YIELD_STANDALONE)),-standalone,)
 # In make test the yield runs standalone until the LA's gain MC is reliable
 # (issue 4): the row is then labelled /standalone.
-ifneq ($(filter test,$(MAKECMDGOALS)),)
+ifeq ($(IN_TEST),1)
 SUP_YIELD_STANDALONE = 1
 endif
 sup-test: tools  ## supervisor: CI short form: ci + extreme corners, 30-seed MC, joint yield with the LA, fault, check

@@ -720,8 +720,8 @@ proc cosim::main {argv} {
         return 0
     }
     set t_start [clock milliseconds]
-    # parallel decks: AMTRELL_JOBS, else ngspice::cores (half the cores: each
-    # ngspice runs two threads); the targets set AMTRELL_JOBS=2
+    # parallel decks: AMTRELL_JOBS, else ngspice::cores (one single-threaded
+    # ngspice per core)
 
     # 1. netlists, Verilator builds (background)
     bench::dut_netlist la [file join $out dut]
@@ -765,7 +765,7 @@ proc cosim::main {argv} {
         $sigma1_mV $P(k_ones) [expr {[llength $tones_s]/3}] [expr {$P(fmax)/1e9}]]
 
     # 3. the parallel batch
-    set decks {}; set jobs {}
+    set decks {}; set jobs {}; set cached {}
     # curve
     # the own curve is cached (keyed by the LA netlist) in the cache folder
     set cd [ngspice::rundir [file join $cache curve]]
@@ -777,7 +777,9 @@ proc cosim::main {argv} {
             say "cosim: WARNING: $la_curve is older than blocks/la/xschem -- not used"
         }
     }
-    set key [md5::md5 -hex "[readfile [file join $out dut la.spice]] [readfile [curve_dc_deck $cd probe {middle fine coarse}]] curve dc v4"]
+    # keyed by content: the LA netlist and the deck with the output folder
+    # taken out, so the planted-fault run finds the good run's curve
+    set key [md5::md5 -hex "[readfile [file join $out dut la.spice]] [string map [list $out OUT] [readfile [curve_dc_deck $cd probe {middle fine coarse}]]] curve dc v4"]
     file delete [file join $cd probe.sp]
     set own [file join $cd transfer_typ.txt]
     set curve_jobs {}
@@ -806,10 +808,21 @@ proc cosim::main {argv} {
         dict set kv file $f
         set off [dict get $kv offset_mV]
         if {![info exists held($off)]} {
-            set hd [ngspice::rundir [file join $out held_[string map {. p - m} $off]]]
+            # the held threshold depends on the LA alone: cached by content
+            # (LA netlist and deck) in the cache folder, shared with the fault run
+            set hd [ngspice::rundir [file join $cache held_[string map {. p - m} $off]]]
             set held($off) $hd
-            lappend decks [held_deck $hd $off $P(intnode)]; lappend jobs held
-            set heldx([file join $hd held.sp]) $off
+            set hdeck [held_deck $hd $off $P(intnode)]
+            set hkey [md5::md5 -hex "[readfile [file join $out dut la.spice]] [string map [list $out OUT] [readfile $hdeck]]"]
+            if {[file exists $hd/key] && [readfile $hd/key] eq $hkey && [file exists $hd/held_sweep.txt] && [file exists $hdeck.log]} {
+                say "cosim: held threshold for $off mV: cached in $hd (same LA netlist and deck)"
+                lappend cached $hdeck
+            } else {
+                file delete -force $hd/key $hd/held_sweep.txt
+                set heldkey($hd) $hkey
+            }
+            lappend decks $hdeck; lappend jobs held
+            set heldx($hdeck) $off
         }
         # early stop: a coarse step against the sign of the offset can only be
         # wrong (the check fails on the path anyway), so the run ends there
@@ -838,7 +851,7 @@ proc cosim::main {argv} {
     say "cosim: running [llength $decks] decks, [ngspice::cores] at a time: $jobs"
     # a deck that fails does not lose the others (the curve cache above all):
     # each log is checked on its own, a failed deck is a run error (exit 2)
-    catch {ngspice::run_many $decks}
+    catch {ngspice::run_many [lmap d $decks { if {$d in $cached} continue; set d }]}
     # npn13G2 self-heating makes ngspice 45 stop now and then with "Timestep
     # too small" right after a code change (gear or trap, a different deck
     # each time the LA changes); such a deck is run once more with the other
@@ -879,6 +892,7 @@ proc cosim::main {argv} {
                 say "cosim: NOTE: [file tail $hdir]: the held walk stopped without converging after middle codes [lindex $codes 0]..[lindex $codes end]; the others come from the loop-off curve"
             }
             set rr [list thr_held [dict get $hm 16] int_op [expr {[regexp {RESULT int0_op (\S+)} [readfile $d.log] -> io] ? $io : 0}]]
+            if {[info exists heldkey($hdir)]} { writefile $hdir/key $heldkey($hdir) }
             set R($j,$hdir) $rr
             continue
         }
