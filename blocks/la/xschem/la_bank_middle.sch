@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Middle bank, 5 bits offset binary + 1 fixed unit. Iu = 78 uA PTAT, 33 unit cells} -400 -560 0 0 0.3 0.3 {}
+T {Middle bank, 5 bits offset binary + 1 fixed unit. Iu = 78 uA PTAT, 33 tail units: bit k is one unit cell (la_mid_unit: steering pair and one tail) and 2^k-1 tail units (la_mid_tail) on its tail node; the fixed unit always steers to p; one reference (la_mid_ref) mirrors ib to every tail} -400 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=p}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=n}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=ib}
@@ -20,119 +20,70 @@ C {ipin.sym} -400 -70 0 0 {name=p12 lab=b3p}
 C {ipin.sym} -400 -40 0 0 {name=p13 lab=b3n}
 C {ipin.sym} -400 -10 0 0 {name=p14 lab=b4p}
 C {ipin.sym} -400 20 0 0 {name=p15 lab=b4n}
-C {sg13g2_pr/npn13G2.sym} -200 300 0 0 {name=QM model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -180 270 0 0 {name=l16 lab=ib}
-C {lab_pin.sym} -220 300 0 1 {name=l17 lab=ib}
-C {lab_pin.sym} -180 330 0 0 {name=l18 lab=me}
-C {lab_pin.sym} -180 300 0 0 {name=l19 lab=vss}
-C {sg13g2_pr/rppd.sym} -180 400 0 0 {name=RM w=1e-6 l=11.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -180 370 0 0 {name=l20 lab=me}
-C {lab_pin.sym} -180 430 0 0 {name=l21 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QA0 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l22 lab=p}
-C {lab_pin.sym} -20 0 0 1 {name=l23 lab=b0p}
-C {lab_pin.sym} 20 30 0 0 {name=l24 lab=e0}
-C {lab_pin.sym} 20 0 0 0 {name=l25 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 120 0 0 0 {name=QB0 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 140 -30 0 0 {name=l26 lab=n}
-C {lab_pin.sym} 100 0 0 1 {name=l27 lab=b0n}
-C {lab_pin.sym} 140 30 0 0 {name=l28 lab=e0}
-C {lab_pin.sym} 140 0 0 0 {name=l29 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 60 200 0 0 {name=QU0 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 80 170 0 0 {name=l30 lab=e0}
-C {lab_pin.sym} 40 200 0 1 {name=l31 lab=ib}
-C {lab_pin.sym} 80 230 0 0 {name=l32 lab=ue0}
-C {lab_pin.sym} 80 200 0 0 {name=l33 lab=vss}
-C {sg13g2_pr/rppd.sym} 80 300 0 0 {name=RU0 w=1e-6 l=11.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 80 270 0 0 {name=l34 lab=ue0}
-C {lab_pin.sym} 80 330 0 0 {name=l35 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 -30 0 0 {name=l36 lab=p}
-C {lab_pin.sym} 280 0 0 1 {name=l37 lab=b1p}
-C {lab_pin.sym} 320 30 0 0 {name=l38 lab=e1}
-C {lab_pin.sym} 320 0 0 0 {name=l39 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 420 0 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 440 -30 0 0 {name=l40 lab=n}
-C {lab_pin.sym} 400 0 0 1 {name=l41 lab=b1n}
-C {lab_pin.sym} 440 30 0 0 {name=l42 lab=e1}
-C {lab_pin.sym} 440 0 0 0 {name=l43 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 360 200 0 0 {name=QU1[1:0] model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 380 170 0 0 {name=l44 lab=e1}
-C {lab_pin.sym} 340 200 0 1 {name=l45 lab=ib}
-C {lab_pin.sym} 380 230 0 0 {name=l46 lab=ue1[1:0]}
-C {lab_pin.sym} 380 200 0 0 {name=l47 lab=vss}
-C {sg13g2_pr/rppd.sym} 380 300 0 0 {name=RU1[1:0] w=1e-6 l=11.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 380 270 0 0 {name=l48 lab=ue1[1:0]}
-C {lab_pin.sym} 380 330 0 0 {name=l49 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 -30 0 0 {name=l50 lab=p}
-C {lab_pin.sym} 580 0 0 1 {name=l51 lab=b2p}
-C {lab_pin.sym} 620 30 0 0 {name=l52 lab=e2}
-C {lab_pin.sym} 620 0 0 0 {name=l53 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 720 0 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 740 -30 0 0 {name=l54 lab=n}
-C {lab_pin.sym} 700 0 0 1 {name=l55 lab=b2n}
-C {lab_pin.sym} 740 30 0 0 {name=l56 lab=e2}
-C {lab_pin.sym} 740 0 0 0 {name=l57 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 660 200 0 0 {name=QU2[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 680 170 0 0 {name=l58 lab=e2}
-C {lab_pin.sym} 640 200 0 1 {name=l59 lab=ib}
-C {lab_pin.sym} 680 230 0 0 {name=l60 lab=ue2[3:0]}
-C {lab_pin.sym} 680 200 0 0 {name=l61 lab=vss}
-C {sg13g2_pr/rppd.sym} 680 300 0 0 {name=RU2[3:0] w=1e-6 l=11.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 270 0 0 {name=l62 lab=ue2[3:0]}
-C {lab_pin.sym} 680 330 0 0 {name=l63 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=QA3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 -30 0 0 {name=l64 lab=p}
-C {lab_pin.sym} 880 0 0 1 {name=l65 lab=b3p}
-C {lab_pin.sym} 920 30 0 0 {name=l66 lab=e3}
-C {lab_pin.sym} 920 0 0 0 {name=l67 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1020 0 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1040 -30 0 0 {name=l68 lab=n}
-C {lab_pin.sym} 1000 0 0 1 {name=l69 lab=b3n}
-C {lab_pin.sym} 1040 30 0 0 {name=l70 lab=e3}
-C {lab_pin.sym} 1040 0 0 0 {name=l71 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 960 200 0 0 {name=QU3[7:0] model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 980 170 0 0 {name=l72 lab=e3}
-C {lab_pin.sym} 940 200 0 1 {name=l73 lab=ib}
-C {lab_pin.sym} 980 230 0 0 {name=l74 lab=ue3[7:0]}
-C {lab_pin.sym} 980 200 0 0 {name=l75 lab=vss}
-C {sg13g2_pr/rppd.sym} 980 300 0 0 {name=RU3[7:0] w=1e-6 l=11.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 980 270 0 0 {name=l76 lab=ue3[7:0]}
-C {lab_pin.sym} 980 330 0 0 {name=l77 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=QA4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 -30 0 0 {name=l78 lab=p}
-C {lab_pin.sym} 1180 0 0 1 {name=l79 lab=b4p}
-C {lab_pin.sym} 1220 30 0 0 {name=l80 lab=e4}
-C {lab_pin.sym} 1220 0 0 0 {name=l81 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1320 0 0 0 {name=QB4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1340 -30 0 0 {name=l82 lab=n}
-C {lab_pin.sym} 1300 0 0 1 {name=l83 lab=b4n}
-C {lab_pin.sym} 1340 30 0 0 {name=l84 lab=e4}
-C {lab_pin.sym} 1340 0 0 0 {name=l85 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1260 200 0 0 {name=QU4[15:0] model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1280 170 0 0 {name=l86 lab=e4}
-C {lab_pin.sym} 1240 200 0 1 {name=l87 lab=ib}
-C {lab_pin.sym} 1280 230 0 0 {name=l88 lab=ue4[15:0]}
-C {lab_pin.sym} 1280 200 0 0 {name=l89 lab=vss}
-C {sg13g2_pr/rppd.sym} 1280 300 0 0 {name=RU4[15:0] w=1e-6 l=11.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 270 0 0 {name=l90 lab=ue4[15:0]}
-C {lab_pin.sym} 1280 330 0 0 {name=l91 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=QAF model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 -30 0 0 {name=l92 lab=p}
-C {lab_pin.sym} 1480 0 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 1520 30 0 0 {name=l94 lab=eF}
-C {lab_pin.sym} 1520 0 0 0 {name=l95 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1620 0 0 0 {name=QBF model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1640 -30 0 0 {name=l96 lab=n}
-C {lab_pin.sym} 1600 0 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 1640 30 0 0 {name=l98 lab=eF}
-C {lab_pin.sym} 1640 0 0 0 {name=l99 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1560 200 0 0 {name=QUF model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1580 170 0 0 {name=l100 lab=eF}
-C {lab_pin.sym} 1540 200 0 1 {name=l101 lab=ib}
-C {lab_pin.sym} 1580 230 0 0 {name=l102 lab=ueF}
-C {lab_pin.sym} 1580 200 0 0 {name=l103 lab=vss}
-C {sg13g2_pr/rppd.sym} 1580 300 0 0 {name=RUF w=1e-6 l=11.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1580 270 0 0 {name=l104 lab=ueF}
-C {lab_pin.sym} 1580 330 0 0 {name=l105 lab=vss}
+C {la_mid_ref.sym} -200 300 0 0 {name=XREF}
+C {lab_pin.sym} -290 300 0 1 {name=lr1 lab=ib}
+C {lab_pin.sym} -250 350 0 1 {name=lr2 lab=vss}
+C {la_mid_unit.sym} 0 0 0 0 {name=XU0}
+C {lab_pin.sym} -90 -20 0 1 {name=lXU0a lab=b0p}
+C {lab_pin.sym} -90 0 0 1 {name=lXU0b lab=b0n}
+C {lab_pin.sym} -90 20 0 1 {name=lXU0c lab=ib}
+C {lab_pin.sym} 90 -20 0 0 {name=lXU0d lab=p}
+C {lab_pin.sym} 90 0 0 0 {name=lXU0e lab=n}
+C {lab_pin.sym} 90 20 0 0 {name=lXU0f lab=e0}
+C {lab_pin.sym} -50 70 0 1 {name=lXU0g lab=vss}
+C {la_mid_unit.sym} 300 0 0 0 {name=XU1}
+C {lab_pin.sym} 210 -20 0 1 {name=lXU1a lab=b1p}
+C {lab_pin.sym} 210 0 0 1 {name=lXU1b lab=b1n}
+C {lab_pin.sym} 210 20 0 1 {name=lXU1c lab=ib}
+C {lab_pin.sym} 390 -20 0 0 {name=lXU1d lab=p}
+C {lab_pin.sym} 390 0 0 0 {name=lXU1e lab=n}
+C {lab_pin.sym} 390 20 0 0 {name=lXU1f lab=e1}
+C {lab_pin.sym} 250 70 0 1 {name=lXU1g lab=vss}
+C {la_mid_tail.sym} 300 200 0 0 {name=XT1[0:0]}
+C {lab_pin.sym} 210 200 0 1 {name=lXT1[0:0]a lab=ib}
+C {lab_pin.sym} 390 200 0 0 {name=lXT1[0:0]b lab=e1}
+C {lab_pin.sym} 250 250 0 1 {name=lXT1[0:0]c lab=vss}
+C {la_mid_unit.sym} 600 0 0 0 {name=XU2}
+C {lab_pin.sym} 510 -20 0 1 {name=lXU2a lab=b2p}
+C {lab_pin.sym} 510 0 0 1 {name=lXU2b lab=b2n}
+C {lab_pin.sym} 510 20 0 1 {name=lXU2c lab=ib}
+C {lab_pin.sym} 690 -20 0 0 {name=lXU2d lab=p}
+C {lab_pin.sym} 690 0 0 0 {name=lXU2e lab=n}
+C {lab_pin.sym} 690 20 0 0 {name=lXU2f lab=e2}
+C {lab_pin.sym} 550 70 0 1 {name=lXU2g lab=vss}
+C {la_mid_tail.sym} 600 200 0 0 {name=XT2[2:0]}
+C {lab_pin.sym} 510 200 0 1 {name=lXT2[2:0]a lab=ib}
+C {lab_pin.sym} 690 200 0 0 {name=lXT2[2:0]b lab=e2}
+C {lab_pin.sym} 550 250 0 1 {name=lXT2[2:0]c lab=vss}
+C {la_mid_unit.sym} 900 0 0 0 {name=XU3}
+C {lab_pin.sym} 810 -20 0 1 {name=lXU3a lab=b3p}
+C {lab_pin.sym} 810 0 0 1 {name=lXU3b lab=b3n}
+C {lab_pin.sym} 810 20 0 1 {name=lXU3c lab=ib}
+C {lab_pin.sym} 990 -20 0 0 {name=lXU3d lab=p}
+C {lab_pin.sym} 990 0 0 0 {name=lXU3e lab=n}
+C {lab_pin.sym} 990 20 0 0 {name=lXU3f lab=e3}
+C {lab_pin.sym} 850 70 0 1 {name=lXU3g lab=vss}
+C {la_mid_tail.sym} 900 200 0 0 {name=XT3[6:0]}
+C {lab_pin.sym} 810 200 0 1 {name=lXT3[6:0]a lab=ib}
+C {lab_pin.sym} 990 200 0 0 {name=lXT3[6:0]b lab=e3}
+C {lab_pin.sym} 850 250 0 1 {name=lXT3[6:0]c lab=vss}
+C {la_mid_unit.sym} 1200 0 0 0 {name=XU4}
+C {lab_pin.sym} 1110 -20 0 1 {name=lXU4a lab=b4p}
+C {lab_pin.sym} 1110 0 0 1 {name=lXU4b lab=b4n}
+C {lab_pin.sym} 1110 20 0 1 {name=lXU4c lab=ib}
+C {lab_pin.sym} 1290 -20 0 0 {name=lXU4d lab=p}
+C {lab_pin.sym} 1290 0 0 0 {name=lXU4e lab=n}
+C {lab_pin.sym} 1290 20 0 0 {name=lXU4f lab=e4}
+C {lab_pin.sym} 1150 70 0 1 {name=lXU4g lab=vss}
+C {la_mid_tail.sym} 1200 200 0 0 {name=XT4[14:0]}
+C {lab_pin.sym} 1110 200 0 1 {name=lXT4[14:0]a lab=ib}
+C {lab_pin.sym} 1290 200 0 0 {name=lXT4[14:0]b lab=e4}
+C {lab_pin.sym} 1150 250 0 1 {name=lXT4[14:0]c lab=vss}
+C {la_mid_unit.sym} 1500 0 0 0 {name=XUF}
+C {lab_pin.sym} 1410 -20 0 1 {name=lXUFa lab=vss}
+C {lab_pin.sym} 1410 0 0 1 {name=lXUFb lab=vdd}
+C {lab_pin.sym} 1410 20 0 1 {name=lXUFc lab=ib}
+C {lab_pin.sym} 1590 -20 0 0 {name=lXUFd lab=p}
+C {lab_pin.sym} 1590 0 0 0 {name=lXUFe lab=n}
+C {lab_pin.sym} 1590 20 0 0 {name=lXUFf lab=eF}
+C {lab_pin.sym} 1450 70 0 1 {name=lXUFg lab=vss}
