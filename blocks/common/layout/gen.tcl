@@ -55,7 +55,7 @@ proc amt::cell_cmim {w l} {
 }
 
 proc amt::cell_pair {nx units rw rl} {
-    dict for {p r} [amt::npn_pair $nx $units $rw $rl] { amt::pin $p {*}$r }
+    dict for {p r} [dict get [amt::npn_pair $nx $units $rw $rl] pins] { amt::pin $p {*}$r }
 }
 
 # -- draw and write

@@ -5,8 +5,10 @@
 # GDS output; metal around them is painted here with the rule enclosures.
 #
 #   primitives  amt::rect amt::clear amt::poly amt::pin amt::text amt::via
+#               amt::vias amt::stack (via arrays with their metal)
 #   taps        amt::ptap amt::ntap amt::ring
 #   devices     amt::npn amt::rppd amt::hvmos amt::cmim
+#   rows        amt::npn_row amt::units amt::row_box amt::tie_dummy amt::bus
 #   pair        amt::npn_pair (common-centroid, dummies, closed tap ring, loads)
 #
 # npn13G2 follows the kit's reference drawing (the KLayout SG13_dev PCell);
@@ -239,100 +241,186 @@ proc amt::cmim {x y w l} {
         bot [list [expr {$x-0.6}] [expr {$y-0.6}] [expr {$X+0.6}] [expr {$Y+0.6}]]
 }
 
+# ---------------------------------------------------------------- via areas
+# A via area x1 y1 x2 y2 (Magic cuts it into an array on GDS output) with
+# the metal below and above 0.05 around it (V1.c1..V3.c1 end-cap enclosure).
+proc amt::vias {type x1 y1 x2 y2} {
+    set m [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $type]
+    foreach layer $m {
+        amt::rect $layer [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
+    }
+    amt::rect $type $x1 $y1 $x2 $y2
+}
+# Via stack from metal i to metal j (i < j) over one area.
+proc amt::stack {i j x1 y1 x2 y2} {
+    for {set k $i} {$k < $j} {incr k} { amt::vias via$k $x1 $y1 $x2 $y2 }
+}
+
+# ---------------------------------------------------------------- rows
+# A row of npn13G2 units left to right, TRANS boxes 0.4 apart, the first
+# TRANS left edge at x, emitters at y.  units: list of {tag nx enet}; each
+# emitter plate gets a Metal2 port named enet and the TEXT "E" (the DRC
+# deck recognises npn13G2 by it, K4).  Returns the units as dicts: those of
+# amt::npn plus tag, nx, y and xc (the centre of the emitter span).
+proc amt::npn_row {x y units} {
+    set out {}
+    foreach u $units {
+        lassign $u tag nx enet
+        set x0 [expr {$x + 2.45}]
+        set d [amt::npn $x0 $y $nx]
+        set xc [expr {$x0 + 0.925*($nx-1)}]
+        amt::pin $enet m2 {*}[dict get $d e]
+        amt::text E $xc $y
+        lappend out [dict merge $d [dict create tag $tag nx $nx y $y xc $xc]]
+        set x [expr {$x + 4.9 + 1.85*($nx-1) + 0.4}]
+    }
+    return $out
+}
+proc amt::units {row tags} {
+    lmap u $row { if {[dict get $u tag] in $tags} { set u } else continue }
+}
+# Span of a row's TRANS boxes: x1 x2 (y is that of one unit).
+proc amt::row_box {row} {
+    lassign [dict get [lindex $row 0] trans] x1 y1
+    lassign [dict get [lindex $row end] trans] - - x2 y2
+    list $x1 $y1 $x2 $y2
+}
+
+# Dummy unit: collector, emitter and base metal1 run out to x = xo (the
+# ring), so all four terminals sit on the ring's net.
+proc amt::tie_dummy {u xo} {
+    set xc [dict get $u xc]; set y [dict get $u y]
+    amt::rect m1 $xc [expr {$y-1.25}] $xo [expr {$y-1.01}]
+    amt::rect m1 $xc [expr {$y-0.15}] $xo [expr {$y+0.15}]
+    amt::rect m1 $xc [expr {$y+1.02}] $xo [expr {$y+1.26}]
+}
+
+# Metal2 bus ylo..yhi joining terminal t (c: collector, below the unit;
+# b: base, above) of the given units: per unit a metal1 stub 2 hs wide
+# (0.72: two via1 cuts on a 0.3 bus; via1 is 9 ohm a cut).  The bus
+# reaches at least to xl and xr when given.  Returns the bus rectangle.
+proc amt::bus {units t ylo yhi {xl {}} {xr {}} {hs 0.36}} {
+    set x1 1e9; set x2 -1e9
+    foreach u $units {
+        set xc [dict get $u xc]
+        if {$t eq "c"} {
+            amt::rect m1 [expr {$xc-$hs}] $ylo [expr {$xc+$hs}] [lindex [dict get $u c] 1]
+        } else {
+            amt::rect m1 [expr {$xc-$hs}] [lindex [dict get $u b] 3] [expr {$xc+$hs}] $yhi
+        }
+        amt::rect via1 [expr {$xc-$hs+0.05}] [expr {$ylo+0.05}] [expr {$xc+$hs-0.05}] [expr {$yhi-0.05}]
+        set x1 [expr {min($x1, $xc-$hs)}]; set x2 [expr {max($x2, $xc+$hs)}]
+    }
+    if {$xl ne ""} { set x1 [expr {min($x1, $xl)}] }
+    if {$xr ne ""} { set x2 [expr {max($x2, $xr)}] }
+    amt::rect m2 $x1 $ylo $x2 $yhi
+    list $x1 $ylo $x2 $yhi
+}
+
 # ---------------------------------------------------------------- pair
-# Common-centroid npn13G2 differential pair: 'units' devices per side (even;
-# pattern ABBA repeated), each with nx emitters, one dummy at each end, all
-# inside one closed contacted substrate-tap ring; rppd loads (w x l) below
-# the ring.  Side A: base INP, collector OUTN; side B: base INN,
-# collector OUTP; common emitters TAIL (metal3 out of the top); loads to VCC;
-# dummies and ring on SUB.  Returns {pin {layer x1 y1 x2 y2} ...}.
+# Differential npn13G2 pair: 'units' devices per side, each with nx
+# emitters, one dummy at each end, all inside one closed contacted
+# substrate-tap ring; rppd loads (w x l) below the ring.  Two or more units
+# a side are common-centroid (ABBA repeated); one unit a side cannot be, and
+# is drawn A B, symmetric about the centre between the two dummies.
+# Side A: base INP, collector OUTN; side B: base INN, collector OUTP; common
+# emitters TAIL (metal3 out of the top); loads to VCC; dummies and ring on
+# SUB.  Returns a dict: pins {pin {layer x1 y1 x2 y2} ...}, ring (outer
+# box), tail (the metal2 emitter strap), vcc (the strap), row (the units)
+# and buses {A,c rect B,c rect A,b rect B,b rect}.
 # (Loads below the ring, centred, to keep the output wiring short: the PEX
 # bench showed the first drawing, loads at the side, losing 45 % of the
 # bandwidth to bus capacitance.)
+# opt (all optional):
+#   order  AB|BA: BA mirrors the pattern (B A for one unit a side; the
+#          stage after an AB stage uses it so that the longer collector bus
+#          of one stage feeds the shorter base bus of the next)
+#   in     right|left: the side the INP/INN buses leave the ring (right)
+#   tailh  half height of the metal2 emitter strap (0.2; at most 0.6)
+#   tailw  width of the metal3 tail take-off (0.4)
+#   tailto y the take-off reaches (1.0 above the ring)
+#   net    net names for INP INN OUTP OUTN TAIL VCC SUB (the same names)
 proc amt::pair_pattern {units} {
-    if {$units < 2 || $units % 2} { error "amt::npn_pair: units per side must be even (ABBA), got $units" }
+    if {$units == 1} { return AB }
+    if {$units < 2 || $units % 2} { error "amt::npn_pair: units per side must be 1 or even (ABBA), got $units" }
     string repeat ABBA [expr {$units / 2}]
 }
 
-proc amt::npn_pair {nx units rw rl} {
+proc amt::npn_pair {nx units rw rl {opt {}}} {
+    set opt [dict merge {order AB in right tailh 0.2 tailw 0.4 tailto {} net {}} $opt]
+    set net [dict create]
+    foreach p {INP INN OUTP OUTN TAIL VCC SUB} { dict set net $p [expr {[dict exists $opt net $p] ? [dict get $opt net $p] : $p}] }
     set seq D[amt::pair_pattern $units]D
-    set tw [expr {4.9 + 1.85*($nx-1)}]
-    set pitch [expr {$tw + 0.4}]
-    set half [expr {0.925*($nx-1)}]      ;# emitter-span centre from the first emitter
-    set n [string length $seq]
+    if {[dict get $opt order] eq "BA"} { set seq [string map {A B B A} $seq] }
     set hs 0.36                          ;# half width of the bus stubs
-    # units: first-emitter centre at y = 0
-    set xs {}
-    for {set i 0} {$i < $n} {incr i} {
-        set x [expr {$i*$pitch + 2.45}]
-        set d [amt::npn $x 0 $nx]
-        lappend xs [expr {$x + $half}]
-        set kind [string index $seq $i]
-        amt::pin [expr {$kind eq "D" ? "SUB" : "TAIL"}] m2 {*}[dict get $d e]
-        amt::text E [expr {$x + $half}] 0.0
-    }
+    # units: emitters at y = 0
+    set spec {}
+    foreach k [split $seq ""] { lappend spec [list $k $nx [dict get $net [expr {$k eq "D" ? "SUB" : "TAIL"}]]] }
+    set row [amt::npn_row 0 0 $spec]
+    set xs [lmap u $row { dict get $u xc }]
     # ring: 0.2 outside the TRANS boxes (pSD then meets TRANS, rule npnG2.c)
-    set ix1 -0.2; set ix2 [expr {$n*$pitch - 0.4 + 0.2}]
+    lassign [amt::row_box $row] tx1 - tx2
+    set ix1 [expr {$tx1-0.2}]; set ix2 [expr {$tx2+0.2}]
     set iy1 -3.065; set iy2 3.065
     lassign [amt::ring $ix1 $iy1 $ix2 $iy2] rx1 ry1 rx2 ry2
+    amt::tie_dummy [lindex $row 0] [expr {$ix1 - 0.1}]
+    amt::tie_dummy [lindex $row end] [expr {$ix2 + 0.1}]
     # buses: collectors below (A upper, B lower), bases above (A lower, B upper)
     set yb {A,c {-1.90 -1.60} B,c {-2.65 -2.35} A,b {1.60 1.90} B,b {2.35 2.65}}
     foreach {k span} $yb { set lo($k) [lindex $span 0]; set hi($k) [lindex $span 1] }
-    set xmin(A) 1e9; set xmax(A) -1e9; set xmin(B) 1e9; set xmax(B) -1e9
-    for {set i 0} {$i < $n} {incr i} {
-        set k [string index $seq $i]; set xc [lindex $xs $i]
-        if {$k eq "D"} {
-            # dummy: collector, emitter and base metal1 run out to the ring
-            set xo [expr {$i == 0 ? $ix1 - 0.1 : $ix2 + 0.1}]
-            amt::rect m1 $xc -1.25 $xo -1.01
-            amt::rect m1 $xc -0.15 $xo 0.15
-            amt::rect m1 $xc 1.02 $xo 1.26
-            continue
-        }
-        set xmin($k) [expr {min($xmin($k), $xc)}]; set xmax($k) [expr {max($xmax($k), $xc)}]
-        # stubs to the buses, two vias each (via1 is 9 ohm a cut)
-        foreach t {c b} {
-            set yv [expr {($lo($k,$t)+$hi($k,$t))/2.0}]
-            if {$t eq "c"} { amt::rect m1 [expr {$xc-$hs}] $lo($k,c) [expr {$xc+$hs}] -1.25 } \
-            else { amt::rect m1 [expr {$xc-$hs}] 1.26 [expr {$xc+$hs}] $hi($k,b) }
-            amt::rect via1 [expr {$xc-0.31}] [expr {$yv-0.1}] [expr {$xc+0.31}] [expr {$yv+0.1}]
-        }
+    foreach k {A B} {
+        set xk [lmap u [amt::units $row $k] { dict get $u xc }]
+        set xmin($k) [tcl::mathfunc::min {*}$xk]; set xmax($k) [tcl::mathfunc::max {*}$xk]
     }
     # tail: metal2 across the active emitters, via2 + metal3 out of the top
+    set th [dict get $opt tailh]; set tw [expr {[dict get $opt tailw]/2.0}]
     set xa [lindex $xs 1]; set xb [lindex $xs end-1]
-    amt::rect m2 $xa -0.2 $xb 0.2
+    amt::rect m2 $xa -$th $xb $th
     set xm [expr {($xa + $xb) / 2.0}]
-    amt::via via2 $xm 0.0
-    amt::rect m3 [expr {$xm-0.2}] -0.2 [expr {$xm+0.2}] [expr {$ry2+1.0}]
-    set pins [dict create TAIL [list m3 [expr {$xm-0.2}] [expr {$ry2+0.5}] [expr {$xm+0.2}] [expr {$ry2+1.0}]]]
-    # base buses out to the right of the ring
+    set top [expr {[dict get $opt tailto] eq "" ? $ry2+1.0 : [dict get $opt tailto]}]
+    if {$tw <= 0.2} {
+        amt::via via2 $xm 0.0
+    } else {
+        amt::rect via2 [expr {$xm-$tw+0.05}] [expr {-$th+0.05}] [expr {$xm+$tw-0.05}] [expr {$th-0.05}]
+    }
+    amt::rect m3 [expr {$xm-$tw}] -$th [expr {$xm+$tw}] $top
+    set pins [dict create [dict get $net TAIL] [list m3 [expr {$xm-$tw}] [expr {$top-0.5}] [expr {$xm+$tw}] $top]]
+    # base buses out of the ring on the chosen side
     foreach k {A B} p {INP INN} {
-        amt::rect m2 [expr {$xmin($k)-$hs}] $lo($k,b) [expr {$rx2+1.0}] $hi($k,b)
-        dict set pins $p [list m2 [expr {$rx2+0.5}] $lo($k,b) [expr {$rx2+1.0}] $hi($k,b)]
+        set u [amt::units $row $k]
+        if {[dict get $opt in] eq "right"} {
+            set bus($k,b) [amt::bus $u b $lo($k,b) $hi($k,b) {} [expr {$rx2+1.0}]]
+            dict set pins [dict get $net $p] [list m2 [expr {$rx2+0.5}] $lo($k,b) [expr {$rx2+1.0}] $hi($k,b)]
+        } else {
+            set bus($k,b) [amt::bus $u b $lo($k,b) $hi($k,b) [expr {$rx1-1.0}]]
+            dict set pins [dict get $net $p] [list m2 [expr {$rx1-1.0}] $lo($k,b) [expr {$rx1-0.5}] $hi($k,b)]
+        }
     }
     # loads below the ring, hanging down, symmetric about the array centre:
-    # bus B (inner units, lower) drops on the right of its span, bus A
-    # drops just left of bus B's span, so no two outputs cross or run far
-    # side by side; the top ends of the loads joined by the VCC strap
-    set d [expr {($xmax(B) - $xmin(B))/2.0 + $hs + 0.3 + $rw/2.0}]
+    # the inner side's bus drops on the right of its span, the outer
+    # side's just left of it (for ABBA: B right, A left; mirrored for BA),
+    # so no two outputs cross or run far side by side; the top ends of the
+    # loads joined by the VCC strap
+    lassign [expr {$xmin(A) < $xmin(B) ? {A B} : {B A}}] kl kr
+    set d [expr {($xmax($kr) - $xmin($kr))/2.0 + $hs + 0.3 + $rw/2.0}]
     set hw [expr {$rw/2.0 - 0.02}]       ;# half width of the drops (= head metal)
-    set xd(A) [expr {$xm - $d}]; set xd(B) [expr {$xm + $d}]
+    set xd($kl) [expr {$xm - $d}]; set xd($kr) [expr {$xm + $d}]
     set yr [expr {$ry1 - 1.2 - 0.43 - $rl}]
     foreach k {A B} out {OUTN OUTP} {
         set r [amt::rppd [expr {$xd($k) - $rw/2.0}] $yr $rw $rl]
-        set x1 [expr {min($xmin($k)-$hs, $xd($k)-$hw)}]; set x2 [expr {max($xmax($k)+$hs, $xd($k)+$hw)}]
-        amt::rect m2 $x1 $lo($k,c) $x2 $hi($k,c)
+        set bus($k,c) [amt::bus [amt::units $row $k] c $lo($k,c) $hi($k,c) [expr {$xd($k)-$hw}] [expr {$xd($k)+$hw}]]
         lassign [dict get $r m] mx1 my1 mx2 my2
         amt::rect m2 [expr {$xd($k)-$hw}] $my1 [expr {$xd($k)+$hw}] $hi($k,c)
         set yv [expr {($my1+$my2)/2.0}]
         amt::rect via1 [expr {$mx1+0.05}] [expr {$yv-0.1}] [expr {$mx2-0.05}] [expr {$yv+0.1}]
-        dict set pins $out [list m2 [expr {$xd($k)-$hw}] [expr {$my2+0.2}] [expr {$xd($k)+$hw}] [expr {$my2+0.5}]]
+        dict set pins [dict get $net $out] [list m2 [expr {$xd($k)-$hw}] [expr {$my2+0.2}] [expr {$xd($k)+$hw}] [expr {$my2+0.5}]]
         set bot($k) [dict get $r p]
     }
     # VCC strap: wide metal1 under both bottom heads, pin in the middle
-    lassign $bot(A) x1 y1; lassign $bot(B) - - x2 y2
+    lassign $bot($kl) x1 y1; lassign $bot($kr) - - x2 y2
     amt::rect m1 $x1 [expr {$y1-0.6}] $x2 $y2
-    dict set pins VCC [list m1 [expr {$xm-0.3}] [expr {$y1-0.6}] [expr {$xm+0.3}] [expr {$y1-0.1}]]
-    dict set pins SUB [list m1 [expr {$rx1+0.07}] [expr {$ry1+0.07}] [expr {$rx1+0.43}] [expr {$ry1+0.43}]]
-    return $pins
+    dict set pins [dict get $net VCC] [list m1 [expr {$xm-0.3}] [expr {$y1-0.6}] [expr {$xm+0.3}] [expr {$y1-0.1}]]
+    dict set pins [dict get $net SUB] [list m1 [expr {$rx1+0.07}] [expr {$ry1+0.07}] [expr {$rx1+0.43}] [expr {$ry1+0.43}]]
+    list pins $pins ring [list $rx1 $ry1 $rx2 $ry2] tail [list $xa -$th $xb $th] \
+        vcc [list $x1 [expr {$y1-0.6}] $x2 $y2] row $row buses [array get bus]
 }
