@@ -16,7 +16,10 @@
 #      extresist extracts its network too;
 #   4. in the .res.ext, each device's contact nodes are renamed to one
 #      terminal node (zq<device><e|b|c>) and the device's terminals are set
-#      to them; ext2spice then writes the device on its own terminal nodes.
+#      to them; ext2spice then writes the device on its own terminal nodes;
+#   5. the netlist's capacitances are set back to the extracted ones
+#      (pex::ground_caps) and the rppd body capacitance is split onto the
+#      resistor terminals (pex::spice_fix).
 namespace eval pex {
     variable here [file dirname [file normalize [info script]]]
     variable magicrc [file join $::amtrell::root blocks common layout magicrc]
@@ -336,6 +339,46 @@ proc pex::rppd_bodies {resfile extfile} {
     return $b
 }
 
+# Substrate capacitance of the nets that have a resistor network.  Magic's
+# extresist gives each network node a capacitance that holds the net's
+# substrate capacitance and its coupling capacitances moved to the
+# substrate, and ext2spice writes those on top of the net's own lumped
+# substrate and coupling capacitances, which it keeps: the net's capacitance
+# is counted about twice.  Here each such net gets its .ext substrate
+# capacitance, shared over its network nodes in proportion to extresist's
+# node capacitances; its coupling capacitances stay as extracted.
+# Returns {sub <substrate node> nodes {node F ...}}.
+proc pex::ground_caps {resfile extfile ext tnet} {
+    set canon [dict get $ext canon]
+    set cg {}; set sub ""
+    foreach l [split [pex::slurp $extfile] \n] {
+        if {[regexp {^(node|substrate) "([^"]*)" \S+ (\S+) } $l -> kind n c]} {
+            dict set cg $n $c
+            if {$kind eq "substrate"} { set sub $n }
+        }
+    }
+    if {$sub eq ""} { error "pex: $extfile names no substrate node" }
+    set w {}
+    foreach l [split [pex::slurp $resfile] \n] {
+        if {![regexp {^rnode "([^"]*)" \S+ (\S+) } $l -> n c]} continue
+        if {[dict exists $tnet $n]} { set net [dict get $tnet $n] } \
+        elseif {[dict exists $canon $n]} { set net [dict get $canon $n] } \
+        elseif {[regexp {^(.*)\.[nt]\d+$} $n -> base] && [dict exists $canon $base]} { set net [dict get $canon $base] } \
+        else { error "pex: network node $n belongs to no extracted net" }
+        dict set w $net $n [expr {([dict exists $w $net $n] ? [dict get $w $net $n] : 0.0) + $c}]
+    }
+    set out {}
+    dict for {net nodes} $w {
+        set tot 0.0; dict for {n c} $nodes { set tot [expr {$tot + max($c, 0.0)}] }
+        set c0 [expr {[dict exists $cg $net] ? [dict get $cg $net] : 0.0}]
+        dict for {n c} $nodes {
+            set f [expr {$tot > 0 ? max($c, 0.0) / $tot : 1.0 / [dict size $nodes]}]
+            dict set out $n [expr {$net eq $sub ? 0.0 : $c0 * $f * 1e-18}]
+        }
+    }
+    dict create sub $sub nodes $out
+}
+
 # ------------------------------------------------------------ SPICE netlist
 proc pex::num {s} {
     set s [string tolower $s]
@@ -352,7 +395,10 @@ proc pex::num {s} {
 # in Magic, tied to nothing but capacitors: K16) is split half and half
 # onto the resistor's two terminals, as the model splits its own.
 # Returns {text ... stats ...}.
-proc pex::spice_fix {raw cell pins devinfo term bodies} {
+proc pex::spice_fix {raw cell pins devinfo term bodies ground} {
+    set gsub [string tolower [dict get $ground sub]]
+    set gnodes {}
+    dict for {n v} [dict get $ground nodes] { dict set gnodes [string tolower $n] $v }
     set t [pex::slurp $raw]
     regsub -all {\n\+} $t { } t
     if {![regexp -line {^\.subckt (\S+) (.*)$} $t -> mcell mports]} { error "pex: $raw has no .subckt line" }
@@ -387,6 +433,9 @@ proc pex::spice_fix {raw cell pins devinfo term bodies} {
             continue
         }
         if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $l -> a b v]} {
+            # substrate capacitance of a network node: replaced below
+            set la [string tolower $a]; set lb [string tolower $b]
+            if {($la eq $gsub && [dict exists $gnodes $lb]) || ($lb eq $gsub && [dict exists $gnodes $la])} continue
             lappend caps $a $b [pex::num $v]
             continue
         }
@@ -394,6 +443,7 @@ proc pex::spice_fix {raw cell pins devinfo term bodies} {
         lappend out $l
     }
     if {[llength $seen] != [dict size $term]} { error "pex: [dict size $term] npn13G2 expected, [llength $seen] written" }
+    dict for {n v} [dict get $ground nodes] { if {$v > 0} { lappend caps $n [dict get $ground sub] $v } }
     # capacitors: a body end goes half to each terminal of its rppd; the
     # comparison netlist drops them instead and runs the model with its own
     # body capacitance (postsim=0)

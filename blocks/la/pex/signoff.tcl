@@ -88,7 +88,7 @@ proc spx::fault {} {
     if {![dict get $res flagged]} { error "fault: the budget check did not flag the o2p capacitance at $best" }
     if {$cin ne "" && [dict get $res inside_flagged]} { error "fault: the budget check flagged the capacitance inside the budget at $best" }
     puts [format "fault: caught at %s (%.3f GHz against %.3f GHz)%s, %.1f s" $best [dict get $res bw_out] $b \
-        [expr {$cin ne "" ? [format "; %.4g fF inside not flagged (%.3f GHz)" [expr {$cin*1e15}] [dict get $res bw_in]] : "; no capacitance can be inside the budget (margin [format %.3f $bm] GHz)"}] [dict get $res seconds]]
+        [expr {$cin ne "" ? [format "; %.4g fF inside not flagged (%.3f GHz)" [expr {$cin*1e15}] [dict get $res bw_in]] : "; vacuous: no corner meets the budget (best margin [format %.3f $bm] GHz), no capacitance can be inside it"}] [dict get $res seconds]]
 }
 
 # ------------------------------------------------------------ report
@@ -104,7 +104,7 @@ proc spx::report {} {
     set md "# LA layout slice: post-layout sign-off\n\n"
     append md "Written by `make la-slice-pex` (blocks/la/pex/slice_pex.tcl) from the layout, the schematic, the specification and the results under build/la/pex; do not edit.  "
     append md "Slice: blocks/la/xschem/la_slice.sch (stages 1 and 2, one middle-bank unit on stage 2's taps with the bank reference, stage 3 as stage 2's load).  "
-    append md "Layout: [file tail [dict get $ex source]] ([dict get $ex source]).\n\n"
+    append md "Layout: [dict get $ex source].\n\n"
     # layout checks
     append md "## Layout checks\n\n"
     set so [spx::load [file join $layout results signoff.txt]]
@@ -201,6 +201,7 @@ proc spx::report_extraction {ex} {
     append md "- Nx (K15): Magic writes one device per base region whatever its emitter count; the flow counts the emitter windows of each base region and writes Nx.\n"
     append md "- Collector/base labels (K7): the layout uses the project's own npn drawing (amt::npn), not the kit generator; each base and collector contact is checked to be on the net Magic gives the device's base or collector, so a swap fails the extraction.\n"
     append md "- Base region corners: the npn13G2 base drawing has 45-degree corners, at which extresist cannot find the device (\"Bad Device Location\"); the flat copy has them cut square inside the base; total extracted capacitance as drawn [format %.4g [expr {[dict get $ex cap_drawn]*1e15}]] fF, with the corners cut [format %.4g [expr {[dict get $ex cap_cut]*1e15}]] fF ([format %+.2f [expr {100*([dict get $ex cap_cut]/[dict get $ex cap_drawn]-1)}]] %).\n"
+    append md "- Capacitance: extresist gives each node of a net's resistor network a share of the net's substrate capacitance plus its coupling capacitances moved to the substrate, and ext2spice writes those on top of the net's lumped substrate and coupling capacitances, which it keeps (Magic upstream issue 550): its RC netlist holds [format %.4g [expr {[dict get $ex cap_raw]*1e15}]] fF against [format %.4g [expr {[dict get $ex cap_cut]*1e15}]] fF extracted.  The flow gives each such net its extracted substrate capacitance, shared over the network's nodes in proportion to extresist's node capacitances, and keeps the coupling capacitances between the nets as extracted; the netlist then holds [format %.4g [expr {[dict get $ex cap_net]*1e15}]] fF (checked equal to the extraction within 0.1 %).\n"
     append md "- [dict get $ex labels] contacts labelled; [dict get $ex ports_added] nets without a pin were given one of those labels as a port so that extresist extracts their network; Magic's own \"Missing terminal connection\" notes ([dict get $ex missing_term]) are its failed search for the npn13G2 terminals, which the labels replace.\n"
     append md "- rppd body capacitance: Magic writes each rppd body as a node tied to nothing but capacitors ([dict get $ex rppd_bodies] bodies, [dict get $ex body_caps] capacitors, [format %.3g [expr {[dict get $ex body_cap]*1e15}]] fF in all).  "
     append md "They are kept: each is split half and half onto the two terminals of its resistor (as the model splits its own area and perimeter capacitance), and every rppd runs with postsim=1, which takes out of the model the body capacitance and the head resistance that the extraction brings (resistors_mod.lib).\n"
@@ -211,8 +212,16 @@ proc spx::report_extraction {ex} {
         dict for {lab v} $alt {
             if {![dict exists $rc $lab]} continue
             set r [dict get $rc $lab]
-            append md [format "- The alternative (Magic's body capacitors dropped, rppd at postsim=0 with its own body capacitance and head resistance), same extraction, %s: gain %.2f dB, bandwidth %.2f GHz, against %.2f dB and %.2f GHz with the handling above.\n" \
+            append md [format "- The alternative (Magic's body capacitors dropped, rppd at postsim=0 with its own body capacitance and head resistance), same extraction, %s: gain %.2f dB, bandwidth %.2f GHz, against %.2f dB and %.2f GHz with the handling above." \
                 $lab [dict get $v slice_gain] [dict get $v slice_bw] [dict get $r slice_gain] [dict get $r slice_bw]]
+            set f2 [file join $spx::build results la_slice_ac_sch_postsim.internal]
+            if {[file exists $f2]} {
+                set ps [dict get [spx::results la_slice_ac_sch_postsim] $lab]
+                set s [dict get [spx::results la_slice_ac_sch] $lab]
+                append md [format "  The switch alone, on the schematic netlist: gain %.2f dB, bandwidth %.2f GHz (%.2f dB and %.2f GHz at postsim=0): the gain change in the table above is the head resistance that postsim=1 takes out of the model, not the layout." \
+                    [dict get $ps slice_gain] [dict get $ps slice_bw] [dict get $s slice_gain] [dict get $s slice_bw]]
+            }
+            append md \n
         }
     }
     append md \n[spx::report_caps]
@@ -256,7 +265,7 @@ proc spx::report_fault {} {
         append md [format "| fault | %.4g | %.3f | %s | be flagged |\n" [expr {[dict get $f cout]*1e15}] [dict get $f bw_out] [expr {[dict get $f flagged] ? "flagged (UNMET)" : "NOT flagged"}]]
         append md [format "| inside | %.4g | %.3f | %s | not be flagged |\n" [expr {[dict get $f cin]*1e15}] [dict get $f bw_in] [expr {[dict get $f inside_flagged] ? "FLAGGED" : "not flagged"}]]
     } else {
-        append md "The extracted slice misses the budget at every ci corner (best margin [format %.3f [dict get $f margin]] GHz), so no added capacitance can leave it inside the budget; the check flags the copy with [format %.3g [expr {[dict get $f cout]*1e15}]] fF ([format %.3f [dict get $f bw_out]] GHz): [expr {[dict get $f flagged] ? "flagged" : "NOT flagged"}].\n"
+        append md "The extracted slice misses the budget at every ci corner (best margin [format %.3f [dict get $f margin]] GHz), so no capacitance can be sized to land just past it, and none can be inside it: the test is vacuous on this layout.  The check flags the copy with [format %.3g [expr {[dict get $f cout]*1e15}]] fF ([format %.3f [dict get $f bw_out]] GHz): [expr {[dict get $f flagged] ? "flagged" : "NOT flagged"}].  The sized pair (secant steps, one capacitance just past and one just inside the budget) runs as soon as one corner meets the budget.\n"
     }
     append md [format "\nFault run: %.1f s.\n" [dict get $f seconds]]
     return $md

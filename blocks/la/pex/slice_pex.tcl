@@ -21,6 +21,12 @@ namespace eval spx {
     variable fault {band 0.01 steps 4}
 }
 
+proc spx::rel {f} {
+    variable root
+    set f [file normalize $f]
+    expr {[string first $root/ $f] == 0 ? [string range $f [string length $root/] end] : $f}
+}
+
 proc spx::pins {} {
     variable build
     set net [bench::dut_netlist la:la_slice [file join $build sch]]
@@ -70,7 +76,22 @@ proc spx::extract {args} {
         regexp -line {^\.subckt \S+ (.*)$} [pex::slurp [file join $work ${lab}_rc.spice]] -> pins
     }
     set bodies [pex::rppd_bodies [file join $work $lab.res.ext] [file join $work $lab.ext]]
-    set fix [pex::spice_fix [file join $work ${lab}_rc.spice] $cell $pins $devinfo [dict get $re term] $bodies]
+    # terminal nodes -> their nets, for the substrate capacitance of each net
+    set tnet {}
+    dict for {g k} [dict get $re term] {
+        foreach t {c b e} { dict set tnet [dict get $k $t] [dict get $ext canon [dict get $devinfo $g nets $t]] }
+    }
+    set ground [pex::ground_caps [file join $work $lab.res.ext] [file join $work $lab.ext] $ext $tnet]
+    set fix [pex::spice_fix [file join $work ${lab}_rc.spice] $cell $pins $devinfo [dict get $re term] $bodies $ground]
+    # the capacitance written must be the extracted one
+    set ctot 0.0
+    foreach {- v} [regexp -all -inline -line {^C\S+\s+\S+\s+\S+\s+(\S+)} [dict get $fix text]] { set ctot [expr {$ctot + [pex::num $v]}] }
+    set cext [pex::ext_cap_total [file join $work $lab.ext]]
+    set craw 0.0
+    foreach {- v} [regexp -all -inline -line {^C\S+\s+\S+\s+\S+\s+(\S+)} [pex::slurp [file join $work ${lab}_rc.spice]]] { set craw [expr {$craw + [pex::num $v]}] }
+    if {abs($ctot - $cext) > 1e-3 * $cext} {
+        error "extract: the RC netlist holds [format %.4g [expr {$ctot*1e15}]] fF, the extraction [format %.4g [expr {$cext*1e15}]] fF"
+    }
     set net [file join $build ${cell}_rc.spice]
     set text "* $cell: Magic RC extraction (blocks/la/pex/slice_pex.tcl), flat, wiring R to every npn13G2 terminal\n"
     append text "* rppd: postsim=1, body capacitance split onto the terminals; npn13G2: Nx = emitters of the base region\n"
@@ -91,8 +112,9 @@ proc spx::extract {args} {
         }
     }
     set cmp [spx::compare_devices $schnet $devinfo [dict get $fix text]]
-    set sum [dict create cell $cell source [lindex $src 1] net $net devices [dict size $devinfo] \
-        cap_drawn $cap_drawn cap_cut [pex::ext_cap_total [file join $work $lab.ext]] \
+    set srcf [expr {[lindex $src 0] eq "AMT_GDS" ? [lindex $src 1] : [file join [lindex $src 1] $cell.mag]}]
+    set sum [dict create cell $cell source [spx::rel $srcf] net [spx::rel $net] devices [dict size $devinfo] \
+        cap_drawn $cap_drawn cap_cut $cext cap_raw $craw cap_net $ctot \
         dummies [llength [lmap {g d} $devinfo {expr {[dict get $d dummy] ? $g : [continue]}}]] \
         ports_added [llength $ports] labels [expr {[llength $labels] / 2}] \
         missing_term [llength [regexp -all -inline -line {^Missing terminal connection} $log]] \
@@ -236,6 +258,12 @@ proc spx::sim {} {
     # the rppd handling against the alternative (body capacitors dropped,
     # model capacitance and head resistance kept), typical corner
     spx::run la_slice_ac_rc_nobody [spec::corner_set typ] [file join $build la_slice_rc_nobody.spice]
+    # and the switch alone: the schematic netlist with every rppd at postsim=1
+    set ps [file join $build la_slice_sch_postsim.spice]
+    set t [pex::slurp [lindex [spx::pins] 0]]
+    regsub -all -line {^(X\S+\s.*\srppd\s.*)$} $t {\1 postsim=1} t
+    pex::spit $ps $t
+    spx::run la_slice_ac_sch_postsim [spec::corner_set typ] $ps
 }
 
 # Budget check of one run: UNMET lines for every corner under the budget.
