@@ -143,7 +143,7 @@ proc spx::report {} {
     if {[llength $unmet]} {
         append md "The extracted slice misses its budget at [llength $unmet] of [dict size $rc] corners (the flow prints an `UNMET slice_bw` line for each).  "
         set ns [llength [lmap {lab v} $sch {expr {[dict get $v slice_bw] < $b ? $lab : [continue]}}]]
-        append md "The schematic itself is under the budget at $ns of them: the budget assumes [dict get $bud n] equal stages, and stages 1-2 with stage 3 (four units a side) as their load are slower than that average.\n\n"
+        append md "The schematic itself is under the budget at $ns of them: the budget assumes [dict get $bud n] equal stages, and stages 1-2 as loaded in the slice are slower than that average.\n\n"
     }
     append md "Operating point at each corner (schematic netlist; the extracted one in brackets): input common mode from the front-end replica, bias currents delivered by la_bias, stage 2 output common mode.\n\n"
     append md "| corner | inp/inn common mode (V) | ib_s1 (uA) | ib_s2 (uA) | ib_s3 (uA) | ib_bm (uA) | o2 common mode (V) |\n|---|---|---|---|---|---|---|\n"
@@ -164,12 +164,14 @@ proc spx::report_terminals {ex} {
     set md "## Wiring resistance at the npn13G2 terminals\n\n"
     append md "Every contact of every npn13G2 (emitter window, base and collector bar contacts) is a node of the extracted RC network, and each device sits on its own terminal nodes (blocks/la/pex/extract.tcl explains how; Magic's extresist alone ties all three terminals to the root node of their nets).  "
     append md "Below, the effective resistance of the wiring from each terminal node to the pin of its net, solved from the extracted resistors (substrate resistors included); on a net without a pin, to the net's root node, and for the root terminal itself to the nearest other terminal.  "
+    append md "A terminal with several contacts (the two emitters of an Nx = 2 device, base or collector bars on both sides) is one node: its contacts are joined there, so the metal between them carries no resistance.  "
     append md "Dummies (all terminals on one net) are left out.  The flow fails if a terminal node has no resistor or zero resistance to its reference.\n\n"
     foreach k {c b e} { set lo($k) 1e99; set hi($k) 0; set n($k) 0 }
     set rows ""
     foreach g [lsort -integer [dict keys $tr]] {
         set d [dict get $tr $g]
-        set row "| zq[format %03d $g] |"
+        set nets [dict get $ex devinfo $g nets]
+        set row "| zq[format %03d $g] | [dict get $nets c] / [dict get $nets b] / [dict get $nets e] |"
         foreach k {c b e} {
             lassign [dict get $d $k] node ref r note
             set lo($k) [expr {min($lo($k), $r)}]; set hi($k) [expr {max($hi($k), $r)}]; incr n($k)
@@ -181,7 +183,7 @@ proc spx::report_terminals {ex} {
     foreach {k name} {c collector b base e emitter} {
         if {$n($k)} { append md "| $name | $n($k) | [format %.3g $lo($k)] | [format %.3g $hi($k)] |\n" }
     }
-    append md "\n| device | collector R (ohm, to) | base R (ohm, to) | emitter R (ohm, to) |\n|---|---|---|---|\n$rows\n"
+    append md "\n| device | nets c / b / e | collector R (ohm, to) | base R (ohm, to) | emitter R (ohm, to) |\n|---|---|---|---|---|\n$rows\n"
     return $md
 }
 
@@ -201,7 +203,7 @@ proc spx::report_extraction {ex} {
     append md "- Nx (K15): Magic writes one device per base region whatever its emitter count; the flow counts the emitter windows of each base region and writes Nx.\n"
     append md "- Collector/base labels (K7): the layout uses the project's own npn drawing (amt::npn), not the kit generator; each base and collector contact is checked to be on the net Magic gives the device's base or collector, so a swap fails the extraction.\n"
     append md "- Base region corners: the npn13G2 base drawing has 45-degree corners, at which extresist cannot find the device (\"Bad Device Location\"); the flat copy has them cut square inside the base; total extracted capacitance as drawn [format %.4g [expr {[dict get $ex cap_drawn]*1e15}]] fF, with the corners cut [format %.4g [expr {[dict get $ex cap_cut]*1e15}]] fF ([format %+.2f [expr {100*([dict get $ex cap_cut]/[dict get $ex cap_drawn]-1)}]] %).\n"
-    append md "- Capacitance: extresist gives each node of a net's resistor network a share of the net's substrate capacitance plus its coupling capacitances moved to the substrate, and ext2spice writes those on top of the net's lumped substrate and coupling capacitances, which it keeps (Magic upstream issue 550): its RC netlist holds [format %.4g [expr {[dict get $ex cap_raw]*1e15}]] fF against [format %.4g [expr {[dict get $ex cap_cut]*1e15}]] fF extracted.  The flow gives each such net its extracted substrate capacitance, shared over the network's nodes in proportion to extresist's node capacitances, and keeps the coupling capacitances between the nets as extracted; the netlist then holds [format %.4g [expr {[dict get $ex cap_net]*1e15}]] fF (checked equal to the extraction within 0.1 %).\n"
+    append md "- Capacitance: extresist gives each node of a net's resistor network a share of the net's substrate capacitance plus its coupling capacitances moved to the substrate, and ext2spice writes those on top of the net's lumped substrate and coupling capacitances, which it keeps (a known behaviour of Magic 8.3, upstream issue 550): its RC netlist holds [format %.4g [expr {[dict get $ex cap_raw]*1e15}]] fF against [format %.4g [expr {[dict get $ex cap_cut]*1e15}]] fF extracted.  The flow gives each such net its extracted substrate capacitance, shared over the network's nodes in proportion to extresist's node capacitances, and keeps the coupling capacitances between the nets as extracted; the netlist then holds [format %.4g [expr {[dict get $ex cap_net]*1e15}]] fF (checked equal to the extraction within 0.1 %).\n"
     append md "- [dict get $ex labels] contacts labelled; [dict get $ex ports_added] nets without a pin were given one of those labels as a port so that extresist extracts their network; Magic's own \"Missing terminal connection\" notes ([dict get $ex missing_term]) are its failed search for the npn13G2 terminals, which the labels replace.\n"
     append md "- rppd body capacitance: Magic writes each rppd body as a node tied to nothing but capacitors ([dict get $ex rppd_bodies] bodies, [dict get $ex body_caps] capacitors, [format %.3g [expr {[dict get $ex body_cap]*1e15}]] fF in all).  "
     append md "They are kept: each is split half and half onto the two terminals of its resistor (as the model splits its own area and perimeter capacitance), and every rppd runs with postsim=1, which takes out of the model the body capacitance and the head resistance that the extraction brings (resistors_mod.lib).\n"

@@ -40,7 +40,9 @@ proc spx::extract {args} {
     set o [dict merge [list -dir $layout -cell la_slice -gds ""] $args]
     set cell [dict get $o -cell]
     set work [file join $build work]
-    file delete -force $work [file join $build ${cell}_rc.spice] [file join $build ${cell}_rc_nobody.spice]
+    # a failed extraction leaves no older result behind
+    file delete -force $work [file join $build ${cell}_rc.spice] [file join $build ${cell}_rc_nobody.spice] \
+        [file join $build extract.txt] [file join $build fault.txt]
     file mkdir $work
     set t0 [clock milliseconds]
     exec tclsh $pex::techpatch [file join $work tech]
