@@ -41,7 +41,7 @@ proc pex::magic {work step cell args} {
     set rc [catch {exec env {*}$env magic -dnull -noconsole -rcfile $magicrc [file join $here slice_ext.tcl] >& $log}]
     set t [pex::slurp $log]
     if {$rc || ![regexp "slice_ext: $step \\S+ done" $t] ||
-        [regexp -line {^(Error|.*FAILED|Bad Device Location|.*[Ss]egmentation|.*couldn't be read|Creating new cell)} $t line]} {
+        [regexp -line {^(Error|.*FAILED|Bad Device Location|.*[Ss]egmentation|.*couldn't be read|Creating new cell|.*electrically shorted)} $t line]} {
         error "pex: Magic step $step failed ([expr {[info exists line] ? $line : "no end line"}]), see $log"
     }
     return $t

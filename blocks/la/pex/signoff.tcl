@@ -114,7 +114,11 @@ proc spx::report {} {
         append md "From build/la/layout/results/signoff.txt:\n\n| check | verdict | details |\n|---|---|---|\n"
         foreach l [split [string trim $so] \n] {
             if {[string trim $l] eq ""} continue
-            append md "| [lindex $l 0] | [lindex $l 1] | [join [lrange $l 2 end] { }] |\n"
+            set words [lrange $l 1 end]
+            set i [lsearch -regexp $words {^(PASS|FAIL|caught|MISSED)$}]
+            set verdict [expr {$i < 0 ? "" : [lindex $words $i]}]
+            if {$i >= 0} { set words [lreplace $words $i $i] }
+            append md "| [lindex $l 0] | $verdict | [join $words { }] |\n"
         }
         append md \n
     }
