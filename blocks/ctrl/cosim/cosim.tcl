@@ -691,6 +691,15 @@ proc cosim::curve_table {f} {
     return $tab
 }
 
+# Cache key of LA-only decks: the LA netlist and the decks' text, with the
+# run's own netlist folder taken out (the only path that differs between the
+# checks and their planted-fault runs; the cache folder is the same for both).
+proc cosim::content_key {args} {
+    variable out
+    set dut [file join $out dut]
+    md5::md5 -hex "[readfile [file join $dut la.spice]] [string map [list $dut DUT] [join [lmap f $args {readfile $f}]]]"
+}
+
 # ------------------------------------------------------------------ main --
 proc cosim::main {argv} {
     variable out; variable P; variable root; variable rtl
@@ -738,7 +747,7 @@ proc cosim::main {argv} {
     set hd [ngspice::rundir [file join $cache hpin]]
     set Ts [expr {$P(nrec_static) * $P(nt)}]
     set ndecks [list [noise_deck $nd] [hpin_deck $hd] [record_deck $nd rec_search $P(nrec)] [record_deck $nd rec_static $P(nrec_static)]]
-    set nkey [md5::md5 -hex "[readfile [file join $out dut la.spice]] [string map [list $out OUT] [join [lmap f $ndecks {readfile $f}]]]"]
+    set nkey [content_key {*}$ndecks]
     if {[file exists $nd/key] && [readfile $nd/key] eq $nkey && [file exists $nd/results]} {
         set r [readfile $nd/results]
         say "cosim: LA .noise, pin transfer and noise records: cached in $cache (same LA netlist)"
@@ -779,7 +788,7 @@ proc cosim::main {argv} {
     }
     # keyed by content: the LA netlist and the deck with the output folder
     # taken out, so the planted-fault run finds the good run's curve
-    set key [md5::md5 -hex "[readfile [file join $out dut la.spice]] [string map [list $out OUT] [readfile [curve_dc_deck $cd probe {middle fine coarse}]]] curve dc v4"]
+    set key [content_key [curve_dc_deck $cd probe {middle fine coarse}]]
     file delete [file join $cd probe.sp]
     set own [file join $cd transfer_typ.txt]
     set curve_jobs {}
@@ -813,7 +822,7 @@ proc cosim::main {argv} {
             set hd [ngspice::rundir [file join $cache held_[string map {. p - m} $off]]]
             set held($off) $hd
             set hdeck [held_deck $hd $off $P(intnode)]
-            set hkey [md5::md5 -hex "[readfile [file join $out dut la.spice]] [string map [list $out OUT] [readfile $hdeck]]"]
+            set hkey [content_key $hdeck]
             if {[file exists $hd/key] && [readfile $hd/key] eq $hkey && [file exists $hd/held_sweep.txt] && [file exists $hdeck.log]} {
                 say "cosim: held threshold for $off mV: cached in $hd (same LA netlist and deck)"
                 lappend cached $hdeck
