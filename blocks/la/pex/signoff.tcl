@@ -8,9 +8,9 @@ proc spx::load {f} { if {[file exists $f]} { pex::slurp $f } else { return "" } 
 # secant steps on 1/bandwidth at the corner with the most margin so that the
 # bandwidth lands just under the budget; a second copy just above it.  The
 # budget check must flag the first at that corner and not the second.
-proc spx::fault_net {c} {
+proc spx::fault_net {c {src ""}} {
     variable build
-    set src [file join $build la_slice_rc.spice]
+    if {$src eq ""} { set src [file join $build la_slice_rc.spice] }
     set f [file join $build fault [format la_slice_c%.4gf.spice [expr {$c * 1e15}]]]
     set out {}; set in 0; set done 0
     foreach l [split [pex::slurp $src] \n] {
@@ -27,11 +27,21 @@ proc spx::fault {} {
     set t0 [clock milliseconds]
     set bud [spx::budget]
     set b [dict get $bud slice_bw]
-    set rc [spx::results la_slice_ac_rc]
-    set best ""; set bm -1e99
-    dict for {lab v} $rc {
-        set m [expr {[dict get $v slice_bw] - $b}]
-        if {$m > $bm} { set bm $m; set best $lab }
+    # planted on the extracted netlist at its corner of most margin; while
+    # no extracted corner meets the budget, on the schematic netlist at the
+    # corner where it does, so that a capacitance can sit on either side
+    set src [file join $build la_slice_rc.spice]
+    set which extracted
+    foreach {net out} [list $src la_slice_ac_rc [lindex [spx::pins] 0] la_slice_ac_sch] {
+        set rc [spx::results $out]
+        set best ""; set bm -1e99
+        dict for {lab v} $rc {
+            set m [expr {[dict get $v slice_bw] - $b}]
+            if {$m > $bm} { set bm $m; set best $lab }
+        }
+        set src $net
+        if {$bm > 0} break
+        set which schematic
     }
     set corner ""
     foreach c [spec::corner_set ci] {
@@ -41,7 +51,7 @@ proc spx::fault {} {
     if {$corner eq ""} { error "fault: corner $best not in the ci set" }
     file delete -force [file join $build fault]
     set band [dict get $fault band]
-    set res [dict create corner $best budget $b bw0 [dict get $rc $best slice_bw] margin $bm]
+    set res [dict create corner $best netlist $which budget $b bw0 [dict get $rc $best slice_bw] margin $bm]
     if {$bm <= 0} {
         # nothing can sit inside the budget: the check must still flag an
         # added capacitance (a small one), and the inside case is reported
@@ -53,7 +63,7 @@ proc spx::fault {} {
         set c 10e-15
         set steps {}
         for {set i 0} {$i < [dict get $fault steps]} {incr i} {
-            set r [spx::run la_slice_fault_step [list $corner] [spx::fault_net $c]]
+            set r [spx::run la_slice_fault_step [list $corner] [spx::fault_net $c $src]]
             set bw [dict get $r $best slice_bw]
             lappend pts [list $c $bw]; lappend steps [list $c $bw]
             if {abs($bw - $b) / $b < $band / 4} break
@@ -73,12 +83,12 @@ proc spx::fault {} {
     # the budget check on both copies, every ci corner
     set cs [spec::corner_set ci]
     puts "fault: o2p + [spx::fmt [expr {$cout*1e15}] 4] fF (must be flagged at $best):"
-    set rout [spx::run la_slice_ac_fault $cs [spx::fault_net $cout]]
+    set rout [spx::run la_slice_ac_fault $cs [spx::fault_net $cout $src]]
     set uout [spx::check $rout $bud " (fault)"]
     set res [dict merge $res [dict create cout $cout bw_out [dict get $rout $best slice_bw] flagged [expr {$best in $uout}] unmet_out $uout]]
     if {$cin ne ""} {
         puts "fault: o2p + [spx::fmt [expr {$cin*1e15}] 4] fF (must not be flagged at $best):"
-        set rin [spx::run la_slice_ac_inside $cs [spx::fault_net $cin]]
+        set rin [spx::run la_slice_ac_inside $cs [spx::fault_net $cin $src]]
         set uin [spx::check $rin $bud " (inside)"]
         set res [dict merge $res [dict create cin $cin bw_in [dict get $rin $best slice_bw] inside_flagged [expr {$best in $uin}] unmet_in $uin]]
     }
@@ -262,7 +272,11 @@ proc spx::report_fault {} {
     }
     set md "## Planted fault (make la-slice-pex-fault)\n\n"
     set b [dict get $f budget]
-    append md "A capacitor from o2p to vss in a copy of the extracted netlist, at the corner with the most margin ([dict get $f corner]: [format %.3f [dict get $f bw0]] GHz against [format %.3f $b] GHz).  "
+    if {[dict get $f netlist] eq "extracted"} {
+        append md "A capacitor from o2p to vss in a copy of the extracted netlist, at the corner with the most margin ([dict get $f corner]: [format %.3f [dict get $f bw0]] GHz against [format %.3f $b] GHz).  "
+    } else {
+        append md "The extracted slice misses the budget at every ci corner, so no capacitance on it can land just past or just inside the budget; the fault is planted on a copy of the schematic netlist (the same bench and the same budget check), at the corner where that one has the most margin ([dict get $f corner]: [format %.3f [dict get $f bw0]] GHz against [format %.3f $b] GHz).  It moves to the extracted netlist by itself once an extracted corner meets the budget.  "
+    }
     if {[dict exists $f cin]} {
         append md "Its size comes from [llength [dict get $f steps]] secant steps on 1/bandwidth (fixed at most [dict get $spx::fault steps]): "
         append md [join [lmap s [dict get $f steps] {format "%.3g fF -> %.3f GHz" [expr {[lindex $s 0]*1e15}] [lindex $s 1]}] ", "]
@@ -271,7 +285,7 @@ proc spx::report_fault {} {
         append md [format "| fault | %.4g | %.3f | %s | be flagged |\n" [expr {[dict get $f cout]*1e15}] [dict get $f bw_out] [expr {[dict get $f flagged] ? "flagged (UNMET)" : "NOT flagged"}]]
         append md [format "| inside | %.4g | %.3f | %s | not be flagged |\n" [expr {[dict get $f cin]*1e15}] [dict get $f bw_in] [expr {[dict get $f inside_flagged] ? "FLAGGED" : "not flagged"}]]
     } else {
-        append md "The extracted slice misses the budget at every ci corner (best margin [format %.3f [dict get $f margin]] GHz), so no capacitance can be sized to land just past it, and none can be inside it: the test is vacuous on this layout.  The check flags the copy with [format %.3g [expr {[dict get $f cout]*1e15}]] fF ([format %.3f [dict get $f bw_out]] GHz): [expr {[dict get $f flagged] ? "flagged" : "NOT flagged"}].  The sized pair (secant steps, one capacitance just past and one just inside the budget) runs as soon as one corner meets the budget.\n"
+        append md "Neither netlist meets the budget at any ci corner (best margin [format %.3f [dict get $f margin]] GHz), so no capacitance can be sized to land just past it, and none can be inside it.  The check flags the copy with [format %.3g [expr {[dict get $f cout]*1e15}]] fF ([format %.3f [dict get $f bw_out]] GHz): [expr {[dict get $f flagged] ? "flagged" : "NOT flagged"}].\n"
     }
     append md [format "\nFault run: %.1f s.\n" [dict get $f seconds]]
     return $md

@@ -268,14 +268,16 @@ proc spx::sim {} {
     spx::run la_slice_ac_sch_postsim [spec::corner_set typ] $ps
 }
 
-# Budget check of one run: UNMET lines for every corner under the budget.
+# Budget check of one run: an UNMET line for every corner under the budget
+# (at the start of the line for the slice itself, which the list of unmet
+# figures collects; indented and tagged for the planted-fault copies).
 proc spx::check {res bud {tag ""}} {
     set unmet {}
     dict for {lab v} $res {
         set bw [dict get $v slice_bw]
         if {$bw < [dict get $bud slice_bw]} {
             lappend unmet $lab
-            puts [format "UNMET slice_bw%s %.2fGHz %.2fGHz %s" $tag $bw [dict get $bud slice_bw] $lab]
+            puts [format "%sUNMET slice_bw%s %.2fGHz %.2fGHz %s" [expr {$tag eq "" ? "" : "  planted: "}] $tag $bw [dict get $bud slice_bw] $lab]
         }
     }
     return $unmet
