@@ -2,20 +2,15 @@
 #   tclsh flow.tcl gen|drc|lvs|guard|pex|faults|report
 # Each check writes build/layout/results/<check>.txt (one Tcl dict per cell)
 # and exits non-zero when any cell fails; 'report' turns the results into
-# blocks/common/doc/layout_report.md.  The shared procedures of the flow
-# (parallel jobs, KLayout runs and their parsing, netlists) live here.
+# blocks/common/doc/layout_report.md.  The checks themselves (parallel jobs,
+# KLayout runs and their parsing, netlists, planted faults) are in
+# checks.tcl, shared with the blocks' own layout flows.
 package require amtrell
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 
 namespace eval flow {
-    variable here  [file dirname [file normalize [info script]]]
-    variable root  $::amtrell::root
-    variable build [file join $root build layout]
     variable cells [file join $build cells]
-    variable tech  [file join $build tech]
     variable res   [file join $build results]
-    variable kit   [file join $::env(PDK_ROOT) $::env(PDK) libs.tech]
-    variable py    [expr {[info exists ::env(KLAYOUT_PY)] ? $::env(KLAYOUT_PY) : "/opt/eda/bin/python"}]
-    variable xschem_dir [file join $root blocks common xschem]
     source [file join $here cells.tcl]
     variable table $amt_cells
 }
@@ -28,8 +23,6 @@ proc flow::param {cell key} {
     error "flow: unknown cell $cell"
 }
 proc flow::kind {cell} { variable table; foreach {n k p} $table { if {$n eq $cell} { return $k } } }
-proc flow::slurp {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
-proc flow::spit {f text} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $text; close $h }
 proc flow::store {check results} {
     variable res
     set t ""
@@ -45,55 +38,6 @@ proc flow::results {check} {
     return $d
 }
 
-# Run shell commands in parallel ({name command logfile} ...), at most
-# AMTRELL_JOBS or nproc at a time; returns {name exit-status ...}.
-proc flow::parallel {jobs} {
-    variable pstate
-    set max [expr {[info exists ::env(AMTRELL_JOBS)] && $::env(AMTRELL_JOBS) > 0 ? $::env(AMTRELL_JOBS) : [exec nproc]}]
-    set queue $jobs; set running 0; set status {}
-    while {[llength $queue] || $running} {
-        while {[llength $queue] && $running < $max} {
-            lassign [lindex $queue 0] name cmd log
-            set queue [lrange $queue 1 end]
-            file mkdir [file dirname $log]
-            set ch [open [list | sh -c "$cmd >'$log' 2>&1; echo \$?"] r]
-            fileevent $ch readable [list flow::_done $ch $name]
-            incr running
-        }
-        vwait flow::pstate
-        lassign $flow::pstate ch name
-        set rc [string trim [read $ch]]
-        catch {close $ch}
-        dict set status $name [expr {$rc eq "" ? 99 : $rc}]
-        incr running -1
-    }
-    return $status
-}
-proc flow::_done {ch name} { fileevent $ch readable {}; set flow::pstate [list $ch $name] }
-
-# Count the items of a KLayout report database per category.
-proc flow::lyrdb_counts {file} {
-    set t [flow::slurp $file]
-    set counts {}
-    foreach {- body} [regexp -all -inline {<item>(.*?)</item>} $t] {
-        regexp {<category>'?([^<']*)'?</category>} $body -> cat
-        dict incr counts $cat
-    }
-    return $counts
-}
-
-# Magic batch run of one of our scripts with the patched tech; Magic exits 0
-# even when the script fails, so its log is checked too.
-proc flow::magic {script log args} {
-    variable here; variable tech
-    set env [list AMT_TECHDIR=$tech]
-    foreach {k v} $args { lappend env $k=$v }
-    if {[catch {exec env {*}$env magic -dnull -noconsole -rcfile [file join $here magicrc] $script >& $log}] ||
-        [regexp -line {^Error|FAILED} [flow::slurp $log]]} {
-        error "Magic [file tail $script] failed, see $log"
-    }
-}
-
 # ------------------------------------------------------------ gen
 proc flow::gen {} {
     variable here; variable tech; variable cells; variable build
@@ -105,191 +49,18 @@ proc flow::gen {} {
     puts "gen: [llength [flow::cellnames]] cells written to $cells"
 }
 
-# ------------------------------------------------------------ DRC
-# KLayout SG13G2 deck, full (only density off: these are not finished tiles).
-proc flow::drc_jobs {gdsdir outdir names} {
-    variable py; variable kit
-    set jobs {}
-    foreach c $names {
-        set d [file join $outdir drc $c]
-        file delete -force $d
-        lappend jobs [list $c "'$py' '$kit/klayout/tech/drc/run_drc.py' --path='$gdsdir/$c.gds' --topcell=$c --run_dir='$d' --no_density" $d.log]
-    }
-    return $jobs
-}
-proc flow::drc_result {outdir c rc} {
-    set d [file join $outdir drc $c]
-    set db [glob -nocomplain -directory $d *_full.lyrdb]
-    if {[llength $db] != 1} { return [dict create status FAIL errors -1 rules {} note "no report (exit $rc)"] }
-    set counts [flow::lyrdb_counts [lindex $db 0]]
-    set n 0; dict for {k v} $counts { incr n $v }
-    set ok [expr {$n == 0 && [regexp {No DRC violations} [flow::slurp $d.log]]}]
-    dict create status [expr {$ok ? "PASS" : "FAIL"}] errors $n rules $counts
-}
-proc flow::drc {} {
+# ------------------------------------------------------------ checks of the test cells
+# check: drc, guard or lvs (checks.tcl), every cell in parallel.
+proc flow::cellcheck {check} {
     variable cells; variable build
-    set st [flow::parallel [flow::drc_jobs $cells $build [flow::cellnames]]]
+    flow::parallel [flow::${check}_jobs $cells $build [flow::cellnames]]
     set r {}
-    foreach c [flow::cellnames] { dict set r $c [flow::drc_result $build $c [dict get $st $c]] }
+    foreach c [flow::cellnames] { dict set r $c [flow::${check}_result $build $c] }
     return $r
 }
-
-# ------------------------------------------------------------ guard ring
-proc flow::guard_jobs {gdsdir outdir names} {
-    variable here
-    set jobs {}
-    foreach c $names {
-        set d [file join $outdir guard]
-        file mkdir $d
-        lappend jobs [list $c "klayout -b -r '$here/guard_ring.drc' -rd input='$gdsdir/$c.gds' -rd topcell=$c -rd report='$d/$c.lyrdb'" $d/$c.log]
-    }
-    return $jobs
-}
-proc flow::guard_result {outdir c rc} {
-    set log [flow::slurp [file join $outdir guard $c.log]]
-    set db [file join $outdir guard $c.lyrdb]
-    if {$rc != 0 || ![regexp {GUARD npn=(\d+)} $log -> n] || ![file exists $db]} {
-        return [dict create status FAIL npn -1 note "rule did not run (exit $rc)"]
-    }
-    set counts [flow::lyrdb_counts $db]
-    set e 0; dict for {k v} $counts { incr e $v }
-    # the rule must see every npn13G2 of the schematic, dummies included
-    set want 0
-    foreach d [flow::sim_devices [flow::xschem $c 0 [file join $outdir netlist sim]]] {
-        if {[lindex $d 0] eq "npn13g2"} { incr want }
-    }
-    set ok [expr {$e == 0 && $n == $want}]
-    set note [expr {$n != $want ? "rule saw $n npn13G2, schematic has $want" : ""}]
-    dict create status [expr {$ok ? "PASS" : "FAIL"}] npn $n errors $e rules $counts note $note
-}
-proc flow::guard {} {
-    variable cells; variable build
-    set st [flow::parallel [flow::guard_jobs $cells $build [flow::cellnames]]]
-    set r {}
-    foreach c [flow::cellnames] { dict set r $c [flow::guard_result $build $c [dict get $st $c]] }
-    return $r
-}
-
-# ------------------------------------------------------------ netlists
-# xschem netlist of a test cell: lvs=1 uses the kit's lvs_format.
-proc flow::xschem {cell lvs outdir} {
-    variable xschem_dir; variable kit
-    file mkdir $outdir
-    set tcl [expr {$lvs ? "set lvs_netlist 1" : "set lvs_netlist 0"}]
-    exec xschem -n -s -q -x --rcfile $kit/xschem/xschemrc --tcl $tcl -o $outdir \
-        [file join $xschem_dir $cell.sch] 2>@1
-    set f [file join $outdir $cell.spice]
-    set t [flow::slurp $f]
-    # the simulation netlist comments out the top .subckt: restore it
-    regsub -all -line {^\*\*(\.subckt|\.ends)} $t {\1} t
-    regsub -all -line {^\.end$} $t {} t
-    flow::spit $f $t
-    if {[regexp {IS MISSING} $t] || ![regexp -nocase "\n\\.subckt $cell " $t]} { error "xschem: bad netlist $f" }
-    return $f
-}
-
-proc flow::num {s} {
-    set s [string tolower $s]
-    foreach {suf m} {meg 1e6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3} {
-        if {[regexp "^(\[-+0-9.e\]+)$suf\$" $s -> v]} { return [expr {$v * $m}] }
-    }
-    return [expr {double($s)}]
-}
-
-# Schematic netlist for the KLayout deck.  The kit's symbols and deck do not
-# agree on some points (kit_workarounds.md, K9 to K11):
-#   npn13G2  lvs_format writes m=@Nx; the deck extracts Nx (and m=1)
-#   rppd     value is an unevaluated expr_eng(...); with bends the deck
-#            measures l as leg + w and reports the bend gap ps
-#   dummies  the deck purges devices with all terminals on one net from the
-#            layout netlist only; the same devices are dropped here (and
-#            counted: the guard-ring rule checks they are drawn)
-proc flow::lvs_netlist {cell outdir} {
-    set raw [flow::slurp [flow::xschem $cell 1 [file join $outdir raw]]]
-    regsub -all {\n\+} $raw { } raw
-    set out {}
-    set dummies 0
-    foreach line [split $raw \n] {
-        if {[regexp -nocase {^Q\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s} $line -> c b e s] && $c eq $b && $b eq $e && $e eq $s} {
-            incr dummies
-            lappend out "* dummy, all terminals on $c: $line"
-            continue
-        }
-        if {[regexp -nocase {^(Q\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+npn13G2\s.*)\sm=(\S+)\s*$} $line -> head nx]} {
-            set line "$head Nx=$nx"
-        } elseif {[regexp -nocase {^(R\S+)\s+(\S+)\s+(\S+)\s.*\$SUB=(\S+)\s+\$\[rppd\]\s+(.*)$} $line -> name n1 n2 sub prm]} {
-            set p [dict create b 0 m 1]
-            foreach kv $prm { lassign [split $kv =] k v; dict set p [string tolower $k] [flow::num $v] }
-            set w [dict get $p w]; set l [dict get $p l]; set b [dict get $p b]
-            set ps 0
-            if {$b > 0} { set l [expr {$l + $w}]; set ps 0.18e-6 }
-            set line [format "%s %s %s %s rppd w=%.4g l=%.4g ps=%.4g b=%d m=%d" $name $n1 $n2 $sub $w $l $ps [expr {int($b)}] [expr {int([dict get $p m])}]]
-        }
-        lappend out $line
-    }
-    set f [file join $outdir $cell.cir]
-    flow::spit $f [join $out \n]
-    flow::spit [file join $outdir $cell.dummies] $dummies
-    return $f
-}
-
-# Devices of a SPICE netlist: {model count ...}, counting m= multiples
-# (element lines Q M R C).
-proc flow::devices {file} {
-    set t [flow::slurp $file]
-    regsub -all {\n\+} $t { } t
-    set d {}
-    foreach line [split $t \n] {
-        if {![regexp {^[QMRCqmrc]} $line]} continue
-        set m [expr {[regexp -nocase {\sm=(\d+)} $line -> m] ? $m : 1}]
-        foreach w [lrange $line 3 end] {
-            if {[regexp -nocase {^(npn13g2|rppd|sg13_hv_nmos|sg13_hv_pmos|cap_cmim)$} $w]} {
-                dict incr d [string tolower $w] $m
-                break
-            }
-        }
-    }
-    return [lsort -stride 2 $d]
-}
-
-# ------------------------------------------------------------ LVS
-proc flow::lvs_jobs {gdsdir outdir names} {
-    variable py; variable kit
-    set jobs {}
-    foreach c $names {
-        set d [file join $outdir lvs $c]
-        file delete -force $d
-        set net [flow::lvs_netlist $c [file join $outdir netlist]]
-        lappend jobs [list $c "'$py' '$kit/klayout/tech/lvs/run_lvs.py' --layout='$gdsdir/$c.gds' --netlist='$net' --topcell=$c --run_mode=deep --run_dir='$d'" $d.log]
-    }
-    return $jobs
-}
-# PASS needs: the deck's PASS, no warning, an extracted netlist with devices,
-# and the same device count per model as the schematic.
-proc flow::lvs_result {outdir c rc} {
-    set d [file join $outdir lvs $c]
-    set log [flow::slurp $d.log]
-    set ext [glob -nocomplain -directory $d *_extracted.cir]
-    set lay [expr {[llength $ext] ? [flow::devices [lindex $ext 0]] : {}}]
-    set sch [flow::devices [file join $outdir netlist $c.cir]]
-    set nlay 0; dict for {k v} $lay { incr nlay $v }
-    set pass [regexp {Status\s+\|\s+PASS} $log]
-    set warn [expr {[regexp {Warnings\s+\|\s+(\d+)} $log -> w] ? $w : -1}]
-    set note {}
-    if {!$pass} { lappend note "deck: netlists do not match" }
-    if {$warn != 0} { lappend note "$warn warning(s)" }
-    if {$nlay == 0} { lappend note "no device extracted" }
-    if {$lay ne $sch} { lappend note "device count layout {$lay} schematic {$sch}" }
-    set dum [flow::slurp [file join $outdir netlist $c.dummies]]
-    dict create status [expr {$note eq "" ? "PASS" : "FAIL"}] devices $lay dummies $dum note [join $note "; "]
-}
-proc flow::lvs {} {
-    variable cells; variable build
-    set st [flow::parallel [flow::lvs_jobs $cells $build [flow::cellnames]]]
-    set r {}
-    foreach c [flow::cellnames] { dict set r $c [flow::lvs_result $build $c [dict get $st $c]] }
-    return $r
-}
+proc flow::drc {} { flow::cellcheck drc }
+proc flow::guard {} { flow::cellcheck guard }
+proc flow::lvs {} { flow::cellcheck lvs }
 
 # ------------------------------------------------------------ Magic extraction
 # Device-level check of what Magic extracts (the netlist PEX starts from):
@@ -463,37 +234,17 @@ proc flow::pex {} {
 
 # ------------------------------------------------------------ planted faults
 proc flow::faults {} {
-    variable here; variable root; variable build; variable cells
+    variable root; variable build; variable cells
     source [file join $root tests cases layout faults.tcl]
-    set jobs {}
-    foreach {name cell check expect edit} $amt_faults {
-        set dir [file join $build faults $name]
-        file delete -force $dir
-        file mkdir $dir
-        flow::magic [file join $here gen.tcl] [file join $dir magic.log] AMT_OUT $dir AMT_CELLS $cell AMT_EDIT $edit
-        if {![file exists [file join $dir $cell.gds]]} { error "faults: $name: no GDS written" }
-        lassign [lindex [flow::${check}_jobs $dir $dir [list $cell]] 0] - cmd log
-        lappend jobs [list $name $cmd $log]
-        set info($name) [list $cell $check $expect $edit]
-    }
-    set st [flow::parallel $jobs]
-    set r {}
-    foreach {name - - - -} $amt_faults {
-        set rc [dict get $st $name]
-        lassign $info($name) cell check expect edit
-        set dir [file join $build faults $name]
-        set res [flow::${check}_result $dir $cell $rc]
-        set failed [expr {[dict get $res status] eq "FAIL"}]
-        if {$check eq "lvs"} {
-            set shown [regexp {do not match} [dict get $res note]]
-        } else {
-            set shown [dict exists $res rules $expect]
-        }
-        set caught [expr {$failed && $shown}]
-        dict set r $name [dict create status [expr {$caught ? "PASS" : "FAIL"}] cell $cell \
-            check $check expect $expect edit $edit found $res]
-    }
-    return $r
+    set rows {}
+    foreach {name cell check expect edit} $amt_faults { lappend rows [list $name $cell $check $expect $edit {}] }
+    flow::run_faults $rows [file join $build faults] $cells flow::gen_cmd
+}
+# Magic command drawing one test cell with an edit into dir (run_faults).
+proc flow::gen_cmd {cell edit dir} {
+    variable here
+    set log [file join $dir magic.log]
+    list [flow::magic_cmd [file join $here gen.tcl] [dict create AMT_OUT $dir AMT_CELLS $cell AMT_EDIT $edit]] $log [file join $dir $cell.gds]
 }
 
 # ------------------------------------------------------------ report
@@ -512,6 +263,9 @@ proc flow::report {} {
         if {[dict exists $drc $c] && [dict get $drc $c errors] > 0} { append d " ([dict get $drc $c rules])" }
         set l [expr {[dict exists $lvs $c] ? [dict get $lvs $c status] : "not run"}]
         if {[dict exists $lvs $c] && [dict get $lvs $c note] ne ""} { append l " ([dict get $lvs $c note])" }
+        if {[dict exists $lvs $c fingers mos] && [dict get $lvs $c fingers mos] > 0} {
+            append l ", fingers [dict get $lvs $c fingers status] ([dict get $lvs $c fingers mos] MOS)"
+        }
         set dev ""
         if {[dict exists $lvs $c]} {
             set dev [join [lmap {k v} [dict get $lvs $c devices] {list $v $k}] ", "]
@@ -522,7 +276,7 @@ proc flow::report {} {
         if {[dict exists $pex $c] && [dict get $pex $c note] ne ""} { append e " ([dict get $pex $c note])" }
         append md "| $c | $p | $d | $l | $dev | $g | $e |\n"
     }
-    append md "\nDevice counts are as the LVS deck extracts them (parallel devices combined, `m`).  Dummies are the npn13G2 with all terminals on one net, which the deck purges on the layout side only (kit_workarounds K11); the guard-ring rule counts every npn13G2 drawn against the schematic, dummies included.  Magic extraction: every device terminal on a pin net, npn13G2 le/we right, the schematic's devices (MOS by total width: Magic writes one device per finger; a multi-emitter npn13G2 comes out as one device without Nx, which the PEX step adds, K15).  Taps are proven in the cells that use them: substrate rings (npn, hvnmos, pair), n-well ring (hvpmos), substrate strip (rppd).\n"
+    append md "\nDevice counts are as the LVS deck extracts them (parallel devices combined, `m`).  Dummies are the npn13G2 with all terminals on one net, which the deck purges on the layout side only (kit_workarounds K11); the guard-ring rule counts every npn13G2 drawn against the schematic, dummies included.  DRC also counts the devices in the GDS (devices.py: npn13G2, rppd, MOS gate fingers, MIM) against the schematic and the rule categories the deck reported against the full deck's, so an empty or truncated layout cannot pass.  LVS: the deck compares MOS W and L but not the finger count; fingers.py reads the fingers of each layout MOS from the deck's cross-reference and the check holds them against the schematic's ng.  Magic extraction: every device terminal on a pin net, npn13G2 le/we right, the schematic's devices (MOS by total width: Magic writes one device per finger; a multi-emitter npn13G2 comes out as one device without Nx, which the PEX step adds, K15).  Taps are proven in the cells that use them: substrate rings (npn, hvnmos, pair), n-well ring (hvpmos), substrate strip (rppd).\n"
     dict for {c v} $pex {
         if {![dict exists $v pex]} continue
         set x [dict get $v pex]

@@ -243,9 +243,9 @@ proc amt::cmim {x y w l} {
 
 # ---------------------------------------------------------------- via areas
 # A via area x1 y1 x2 y2 (Magic cuts it into an array on GDS output) with
-# the metal below and above 0.05 around it (V1.c1..V3.c1 end-cap enclosure).
+# the metal below and above 0.05 around it (V1.c1..V4.c1 end-cap enclosure).
 proc amt::vias {type x1 y1 x2 y2} {
-    set m [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $type]
+    set m [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}} $type]
     foreach layer $m {
         amt::rect $layer [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
     }
@@ -335,6 +335,7 @@ proc amt::bus {units t ylo yhi {xl {}} {xr {}} {hs 0.36}} {
 #   order  AB|BA: BA mirrors the pattern (B A for one unit a side; the
 #          stage after an AB stage uses it so that the longer collector bus
 #          of one stage feeds the shorter base bus of the next)
+#   bswap  1: A's base bus on the upper track, B's on the lower (0)
 #   in     right|left: the side the INP/INN buses leave the ring (right)
 #   tailh  half height of the metal2 emitter strap (0.2; at most 0.6)
 #   tailw  width of the metal3 tail take-off (0.4)
@@ -347,7 +348,7 @@ proc amt::pair_pattern {units} {
 }
 
 proc amt::npn_pair {nx units rw rl {opt {}}} {
-    set opt [dict merge {order AB in right tailh 0.2 tailw 0.4 tailto {} net {}} $opt]
+    set opt [dict merge {order AB bswap 0 in right tailh 0.2 tailw 0.4 tailto {} net {}} $opt]
     set net [dict create]
     foreach p {INP INN OUTP OUTN TAIL VCC SUB} { dict set net $p [expr {[dict exists $opt net $p] ? [dict get $opt net $p] : $p}] }
     set seq D[amt::pair_pattern $units]D
@@ -365,13 +366,18 @@ proc amt::npn_pair {nx units rw rl {opt {}}} {
     lassign [amt::ring $ix1 $iy1 $ix2 $iy2] rx1 ry1 rx2 ry2
     amt::tie_dummy [lindex $row 0] [expr {$ix1 - 0.1}]
     amt::tie_dummy [lindex $row end] [expr {$ix2 + 0.1}]
-    # buses: collectors below (A upper, B lower), bases above (A lower, B upper)
-    set yb {A,c {-1.90 -1.60} B,c {-2.65 -2.35} A,b {1.60 1.90} B,b {2.35 2.65}}
-    foreach {k span} $yb { set lo($k) [lindex $span 0]; set hi($k) [lindex $span 1] }
     foreach k {A B} {
         set xk [lmap u [amt::units $row $k] { dict get $u xc }]
         set xmin($k) [tcl::mathfunc::min {*}$xk]; set xmax($k) [tcl::mathfunc::max {*}$xk]
     }
+    # the side whose units start further left (kl; A for ABBA) drops its
+    # load left of centre, the other (kr) right of it (see the loads)
+    lassign [expr {$xmin(A) < $xmin(B) ? {A B} : {B A}}] kl kr
+    # buses: collectors below (kl upper, kr lower: kl's drop then crosses
+    # no bus), bases above (A lower, B upper; swapped by bswap)
+    set yb [list $kl,c {-1.90 -1.60} $kr,c {-2.65 -2.35}]
+    lappend yb {*}[expr {[dict get $opt bswap] ? {A,b {2.35 2.65} B,b {1.60 1.90}} : {A,b {1.60 1.90} B,b {2.35 2.65}}}]
+    foreach {k span} $yb { set lo($k) [lindex $span 0]; set hi($k) [lindex $span 1] }
     # tail: metal2 across the active emitters, via2 + metal3 out of the top
     set th [dict get $opt tailh]; set tw [expr {[dict get $opt tailw]/2.0}]
     set xa [lindex $xs 1]; set xb [lindex $xs end-1]
@@ -397,11 +403,9 @@ proc amt::npn_pair {nx units rw rl {opt {}}} {
         }
     }
     # loads below the ring, hanging down, symmetric about the array centre:
-    # the inner side's bus drops on the right of its span, the outer
-    # side's just left of it (for ABBA: B right, A left; mirrored for BA),
-    # so no two outputs cross or run far side by side; the top ends of the
-    # loads joined by the VCC strap
-    lassign [expr {$xmin(A) < $xmin(B) ? {A B} : {B A}}] kl kr
+    # kr's bus drops on the right of its span, kl's just left of it (for
+    # ABBA: B right, A left; mirrored for BA), so no two outputs cross or
+    # run far side by side; the top ends of the loads joined by the VCC strap
     set d [expr {($xmax($kr) - $xmin($kr))/2.0 + $hs + 0.3 + $rw/2.0}]
     set hw [expr {$rw/2.0 - 0.02}]       ;# half width of the drops (= head metal)
     set xd($kl) [expr {$xm - $d}]; set xd($kr) [expr {$xm + $d}]

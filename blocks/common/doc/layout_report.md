@@ -12,12 +12,12 @@ Kit ihp-sg13g2; KLayout DRC full deck (density off: the cells are not finished t
 | rppd_l5 | rppd w=1 l=5 b=0 | 0 | PASS | 1 rppd | PASS (0) | PASS |
 | rppd_l10 | rppd w=1 l=10 b=0 | 0 | PASS | 1 rppd | PASS (0) | PASS |
 | rppd_l5_b1 | rppd w=1 l=5 b=1 | 0 | PASS | 1 rppd | PASS (0) | PASS |
-| hvnmos | hvmos type=n w=2 l=0.45 nf=2 | 0 | PASS | 1 sg13_hv_nmos | PASS (0) | PASS |
-| hvpmos | hvmos type=p w=2 l=0.45 nf=2 | 0 | PASS | 1 sg13_hv_pmos | PASS (0) | PASS |
+| hvnmos | hvmos type=n w=2 l=0.45 nf=2 | 0 | PASS, fingers PASS (1 MOS) | 1 sg13_hv_nmos | PASS (0) | PASS |
+| hvpmos | hvmos type=p w=2 l=0.45 nf=2 | 0 | PASS, fingers PASS (1 MOS) | 1 sg13_hv_pmos | PASS (0) | PASS |
 | cmim10 | cmim w=10 l=10 | 0 | PASS | 1 cap_cmim | PASS (0) | PASS |
 | pair_nx1_u2 | pair nx=1 units=2 rw=2 rl=1.65 | 0 | PASS | 4 npn13g2, 2 rppd + 2 dummies | PASS (6) | PASS |
 
-Device counts are as the LVS deck extracts them (parallel devices combined, `m`).  Dummies are the npn13G2 with all terminals on one net, which the deck purges on the layout side only (kit_workarounds K11); the guard-ring rule counts every npn13G2 drawn against the schematic, dummies included.  Magic extraction: every device terminal on a pin net, npn13G2 le/we right, the schematic's devices (MOS by total width: Magic writes one device per finger; a multi-emitter npn13G2 comes out as one device without Nx, which the PEX step adds, K15).  Taps are proven in the cells that use them: substrate rings (npn, hvnmos, pair), n-well ring (hvpmos), substrate strip (rppd).
+Device counts are as the LVS deck extracts them (parallel devices combined, `m`).  Dummies are the npn13G2 with all terminals on one net, which the deck purges on the layout side only (kit_workarounds K11); the guard-ring rule counts every npn13G2 drawn against the schematic, dummies included.  DRC also counts the devices in the GDS (devices.py: npn13G2, rppd, MOS gate fingers, MIM) against the schematic and the rule categories the deck reported against the full deck's, so an empty or truncated layout cannot pass.  LVS: the deck compares MOS W and L but not the finger count; fingers.py reads the fingers of each layout MOS from the deck's cross-reference and the check holds them against the schematic's ng.  Magic extraction: every device terminal on a pin net, npn13G2 le/we right, the schematic's devices (MOS by total width: Magic writes one device per finger; a multi-emitter npn13G2 comes out as one device without Nx, which the PEX step adds, K15).  Taps are proven in the cells that use them: substrate rings (npn, hvnmos, pair), n-well ring (hvpmos), substrate strip (rppd).
 
 ## PEX of pair_nx1_u2: Magic RC extraction versus schematic
 
@@ -43,6 +43,7 @@ Typical corner, VDD and temperature from corners::make, tail 1 mA, input common 
 | size | rppd_l5 | lvs | mismatch | caught: FAIL (deck: netlists do not match) |
 | ringm1 | pair_nx1_u2 | guard | GR.b | caught: FAIL (GR.b) |
 | ringct | pair_nx1_u2 | guard | GR.c | caught: FAIL (GR.c) |
+| fingers | hvnmos | lvs | fingers | caught: FAIL (fingers: sg13_hv_nmos M1 in HVNMOS: layout 1 fingers, schematic 2) |
 
 ## Limits
 
