@@ -71,3 +71,4 @@ TEST_TARGETS += la-ci
 # The bias sub-block has its own datasheet and targets.
 include $(LA_DIR)/bias.mk
 include $(LA_DIR)/slice_pex.mk
+include $(LA_DIR)/slice.mk
