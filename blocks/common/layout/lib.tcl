@@ -337,6 +337,12 @@ proc amt::bus {units t ylo yhi {xl {}} {xr {}} {hs 0.36}} {
 #          of one stage feeds the shorter base bus of the next)
 #   bswap  1: A's base bus on the upper track, B's on the lower (0)
 #   in     right|left: the side the INP/INN buses leave the ring (right)
+#   ring   inner half height of the ring (3.065: 0.2 outside TRANS, as
+#          at its ends; a taller ring keeps the same margin all round, or
+#          Magic's pSD of ring and device meet in notches: pSD.b, npnG2.c)
+#   tracks y spans of the buses: upper and lower collector, lower and
+#          upper base ({-1.90 -1.60} {-2.65 -2.35} {1.60 1.90} {2.35 2.65});
+#          a taller ring leaves room to part the two nets of a pair
 #   tailh  half height of the metal2 emitter strap (0.2; at most 0.6)
 #   tailw  width of the metal3 tail take-off (0.4)
 #   tailto y the take-off reaches (1.0 above the ring)
@@ -348,7 +354,8 @@ proc amt::pair_pattern {units} {
 }
 
 proc amt::npn_pair {nx units rw rl {opt {}}} {
-    set opt [dict merge {order AB bswap 0 in right tailh 0.2 tailw 0.4 tailto {} net {}} $opt]
+    set opt [dict merge {order AB bswap 0 in right ring 3.065
+        tracks {{-1.90 -1.60} {-2.65 -2.35} {1.60 1.90} {2.35 2.65}} tailh 0.2 tailw 0.4 tailto {} net {}} $opt]
     set net [dict create]
     foreach p {INP INN OUTP OUTN TAIL VCC SUB} { dict set net $p [expr {[dict exists $opt net $p] ? [dict get $opt net $p] : $p}] }
     set seq D[amt::pair_pattern $units]D
@@ -361,8 +368,9 @@ proc amt::npn_pair {nx units rw rl {opt {}}} {
     set xs [lmap u $row { dict get $u xc }]
     # ring: 0.2 outside the TRANS boxes (pSD then meets TRANS, rule npnG2.c)
     lassign [amt::row_box $row] tx1 - tx2
-    set ix1 [expr {$tx1-0.2}]; set ix2 [expr {$tx2+0.2}]
-    set iy1 -3.065; set iy2 3.065
+    set iy2 [dict get $opt ring]; set iy1 [expr {-$iy2}]
+    set gap [expr {$iy2 - 2.865}]
+    set ix1 [expr {$tx1-$gap}]; set ix2 [expr {$tx2+$gap}]
     lassign [amt::ring $ix1 $iy1 $ix2 $iy2] rx1 ry1 rx2 ry2
     amt::tie_dummy [lindex $row 0] [expr {$ix1 - 0.1}]
     amt::tie_dummy [lindex $row end] [expr {$ix2 + 0.1}]
@@ -375,8 +383,9 @@ proc amt::npn_pair {nx units rw rl {opt {}}} {
     lassign [expr {$xmin(A) < $xmin(B) ? {A B} : {B A}}] kl kr
     # buses: collectors below (kl upper, kr lower: kl's drop then crosses
     # no bus), bases above (A lower, B upper; swapped by bswap)
-    set yb [list $kl,c {-1.90 -1.60} $kr,c {-2.65 -2.35}]
-    lappend yb {*}[expr {[dict get $opt bswap] ? {A,b {2.35 2.65} B,b {1.60 1.90}} : {A,b {1.60 1.90} B,b {2.35 2.65}}}]
+    lassign [dict get $opt tracks] cu cl bl bu
+    set yb [list $kl,c $cu $kr,c $cl]
+    lappend yb {*}[expr {[dict get $opt bswap] ? [list A,b $bu B,b $bl] : [list A,b $bl B,b $bu]}]
     foreach {k span} $yb { set lo($k) [lindex $span 0]; set hi($k) [lindex $span 1] }
     # tail: metal2 across the active emitters, via2 + metal3 out of the top
     set th [dict get $opt tailh]; set tw [expr {[dict get $opt tailw]/2.0}]

@@ -42,14 +42,15 @@ proc la::at {t dx dy} {
 proc la::mid {a b} { expr {($a + $b)/2.0} }
 
 # Net from a source exit (metal2, right end) to a destination entry
-# (metal2, left end) with its metal3 jog at x = xj.
+# (metal2, left end) with its metal3 jog at x = xj; four via2 cuts at each
+# end (a single cut is 9 ohm, in series with the next stage's input).
 proc la::link {net src dst xj} {
     lassign $src - - sy1 sx2 sy2; lassign $dst - dx1 dy1 - dy2
     set ys [la::mid $sy1 $sy2]; set yd [la::mid $dy1 $dy2]
     la::wire $net m2 [expr {$sx2-0.5}] $sy1 [expr {$xj+0.2}] $sy2
     la::wire $net m3 [expr {$xj-0.2}] [expr {min($ys,$yd)-0.15}] [expr {$xj+0.2}] [expr {max($ys,$yd)+0.15}]
     la::wire $net m2 [expr {$xj-0.2}] $dy1 [expr {$dx1+0.5}] $dy2
-    foreach y [list $ys $yd] { amt::via via2 $xj $y }
+    foreach y [list $ys $yd] { amt::vias via2 [expr {$xj-0.31}] [expr {$y-0.31}] [expr {$xj+0.31}] [expr {$y+0.31}] }
 }
 
 # term: {cell -> terminal dict} as the cell procs returned them.
@@ -74,7 +75,7 @@ proc la::slice {term} {
         set mi [dict get {o1n inn o1p inp o2p inp o2n inn} $up]
         set ni [dict get {o1n inn o1p inp o2p inp o2n inn} $lo]
         la::link $up $T($s,$m) $T($d,$mi) [expr {$xe + 0.6}]
-        la::link $lo $T($s,$n) $T($d,$ni) [expr {$xe + 1.5}]
+        la::link $lo $T($s,$n) $T($d,$ni) [expr {$xe + 2.1}]
     }
     # inputs and stage 3 outputs out to the slice's edges
     foreach n {inp inn} {

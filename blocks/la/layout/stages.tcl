@@ -17,9 +17,14 @@
 # slice's routing; port labels carry the schematic's pin names.
 
 namespace eval la {
-    variable yT 10.465   ;# tail-row emitters: above stage 2's degeneration
+    variable yT 11.465   ;# tail-row emitters: above stage 2's degeneration
     variable yV -10.5    ;# vdd strap centre: below stage 2's stacked loads
     variable te_w 2.0    ;# width of the metal3 tail take-offs
+    # pair rows: the ring 1.135 um outside TRANS, so the two nets of each
+    # pair run 1.5 um apart (at 0.45 um, as in the test pair, their
+    # coupling was the largest parasitic of the extracted slice)
+    variable ring 4.0
+    variable tracks {{-1.85 -1.55} {-3.65 -3.35} {1.55 1.85} {3.35 3.65}}
 }
 
 # Tail bank: nqt tail units (Nx=2: collector te, base ib) and the mirror
@@ -123,9 +128,9 @@ proc la::out_right {bus xe} {
 # the tail bank above.  order and bswap as in amt::npn_pair / la::slice,
 # mside: QM's end of the tail row.
 proc la::pair_stage {units order nqt {bswap 0} {mside right}} {
-    variable yT; variable te_w
+    variable yT; variable te_w; variable ring; variable tracks
     set net {INP inp INN inn OUTP outp OUTN outn TAIL te VCC vdd SUB vss}
-    set p [amt::npn_pair 1 $units 2 0.885 [dict create order $order bswap $bswap in left \
+    set p [amt::npn_pair 1 $units 2 0.885 [dict create order $order bswap $bswap in left ring $ring tracks $tracks \
         tailh 0.6 tailw $te_w tailto [expr {$yT-1.75}] net $net]]
     lassign [dict get $p tail] xa - xb
     set xm [expr {($xa + $xb)/2.0}]
@@ -178,28 +183,32 @@ proc la::gs3 {} { la::pair_stage 4 AB 4 1 }
 # row, split loads RA (out to tap, w=4) over RB (tap to vdd, w=4); the taps
 # xp/xn are pins (the middle-bank unit joins there).
 proc la::gs2 {} {
-    variable yT; variable te_w
+    variable yT; variable te_w; variable ring; variable tracks
     set row [amt::npn_row 0 0 {{D 1 vss} {B 1 ten} {A 1 tep} {D 1 vss}}]
     lassign [amt::row_box $row] tx1 - tx2
-    lassign [amt::ring [expr {$tx1-0.2}] -3.065 [expr {$tx2+0.2}] 3.065] rx1 ry1 rx2 ry2
-    amt::tie_dummy [lindex $row 0] [expr {$tx1-0.3}]
-    amt::tie_dummy [lindex $row end] [expr {$tx2+0.3}]
+    set gap [expr {$ring - 2.865}]
+    lassign [amt::ring [expr {$tx1-$gap}] -$ring [expr {$tx2+$gap}] $ring] rx1 ry1 rx2 ry2
+    lassign $tracks cu cl bl bu
+    amt::tie_dummy [lindex $row 0] [expr {$tx1-$gap-0.1}]
+    amt::tie_dummy [lindex $row end] [expr {$tx2+$gap+0.1}]
     foreach k {A B} { set x($k) [dict get [lindex [amt::units $row $k] 0] xc] }
     set xm [expr {($x(A) + $x(B))/2.0}]
     set term [dict create]
     # inputs: A base on the lower track, B on the upper, out on the left
-    set bA [amt::bus [amt::units $row A] b 1.60 1.90 [expr {$rx1-1.0}]]
-    set bB [amt::bus [amt::units $row B] b 2.35 2.65 [expr {$rx1-1.0}]]
-    dict set term inp [list m2 [expr {$rx1-1.0}] 1.60 [expr {$rx1-0.5}] 1.90]
-    dict set term inn [list m2 [expr {$rx1-1.0}] 2.35 [expr {$rx1-0.5}] 2.65]
+    foreach k {A B} n {inp inn} span [list $bl $bu] {
+        lassign $span lo hi
+        amt::bus [amt::units $row $k] b $lo $hi [expr {$rx1-1.0}]
+        dict set term $n [list m2 [expr {$rx1-1.0}] $lo [expr {$rx1-0.5}] $hi]
+    }
     # loads: B (left) on the upper collector track drops left of centre,
     # A on the lower track right of it (as amt::npn_pair for BA)
     set rw 4.0; set rl 0.885; set hw [expr {$rw/2.0 - 0.02}]
     set d [expr {0.36 + 0.3 + $rw/2.0}]
     set yrA [expr {$ry1 - 1.2 - 0.43 - $rl}]
     set yrB [expr {$yrA - 0.43 - 1.0 - 0.43 - $rl}]
-    foreach k {B A} xd [list [expr {$xm-$d}] [expr {$xm+$d}]] lo {-1.90 -2.65} hi {-1.60 -2.35} \
+    foreach k {B A} xd [list [expr {$xm-$d}] [expr {$xm+$d}]] span [list $cu $cl] \
             out {outp outn} tap {xp xn} {
+        lassign $span lo hi
         set ra [amt::rppd [expr {$xd-$rw/2.0}] $yrA $rw $rl]
         set rb [amt::rppd [expr {$xd-$rw/2.0}] $yrB $rw $rl]
         set bus [amt::bus [amt::units $row $k] c $lo $hi [expr {$xd-$hw}] [expr {$xd+$hw}]]
