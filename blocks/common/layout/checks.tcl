@@ -65,6 +65,15 @@ proc flow::parallel {jobs} {
     return $status
 }
 proc flow::_done {ch name log} { fileevent $ch readable {}; set flow::pstate [list $ch $name $log] }
+# A KLayout command run once more when it died on a signal (KLayout 0.30.8
+# segfaults now and then on the kit's decks, after the deck completed:
+# KLayout issue 1907); the log then holds both runs and the line below,
+# which the results report as 'retried'.
+proc flow::again {cmd log} {
+    return "( $cmd; rc=\$?; if \[ \$rc -ne 0 \] && grep -q 'Signal number' '$log'; then echo 'flow: KLayout crashed, run again'; $cmd; rc=\$?; fi; exit \$rc )"
+}
+proc flow::retried {log} { expr {[file exists $log] && [regexp {flow: KLayout crashed, run again} [flow::slurp $log]]} }
+
 # Exit status of the job that wrote log (99: it did not finish).
 proc flow::rc {log} {
     if {![file exists $log.rc]} { return 99 }
@@ -253,10 +262,10 @@ proc flow::drc_jobs {gdsdir outdir names} {
         set d [file join $outdir drc $c]
         set gds [file join $gdsdir $c.gds]
         file delete -force $d $d.ant $d.devices
-        lappend jobs [list $c "'$py' '$deck' --path='$gds' --topcell=$c --run_dir='$d' --no_density" $d.log]
+        lappend jobs [list $c [flow::again "rm -rf '$d'; '$py' '$deck' --path='$gds' --topcell=$c --run_dir='$d' --no_density" $d.log] $d.log]
         lappend jobs [list $c.devices "'$py' '$here/devices.py' '$gds' $c" $d.devices]
         if {$antenna} {
-            lappend jobs [list $c.ant "'$py' '$deck' --path='$gds' --topcell=$c --run_dir='$d.ant' --antenna_only" $d.ant.log]
+            lappend jobs [list $c.ant [flow::again "rm -rf '$d.ant'; '$py' '$deck' --path='$gds' --topcell=$c --run_dir='$d.ant' --antenna_only" $d.ant.log] $d.ant.log]
         }
     }
     return $jobs
@@ -293,8 +302,9 @@ proc flow::drc_result {outdir c} {
         lappend note "layout holds {$got}, schematic asks {$want}"
     }
     set ok [expr {$errors == 0 && $note eq ""}]
+    set again [expr {[flow::retried $d.log] || [flow::retried $d.ant.log]}]
     dict create status [expr {$ok ? "PASS" : "FAIL"}] errors $errors rules $rules rules_run $ran \
-        devices $got note [join $note "; "]
+        devices $got retried $again note [join $note "; "]
 }
 
 # ------------------------------------------------------------ guard ring
@@ -304,7 +314,7 @@ proc flow::guard_jobs {gdsdir outdir names} {
     foreach c $names {
         set d [file join $outdir guard]
         file mkdir $d
-        lappend jobs [list $c "klayout -b -r '$here/guard_ring.drc' -rd input='$gdsdir/$c.gds' -rd topcell=$c -rd report='$d/$c.lyrdb'" $d/$c.log]
+        lappend jobs [list $c [flow::again "klayout -b -r '$here/guard_ring.drc' -rd input='$gdsdir/$c.gds' -rd topcell=$c -rd report='$d/$c.lyrdb'" $d/$c.log] $d/$c.log]
     }
     return $jobs
 }
@@ -321,7 +331,7 @@ proc flow::guard_result {outdir c} {
     set want [dict get [flow::expected $c $outdir] npn13g2]
     set ok [expr {$e == 0 && $n == $want}]
     set note [expr {$n != $want ? "rule saw $n npn13G2, schematic and dummies $want" : ""}]
-    dict create status [expr {$ok ? "PASS" : "FAIL"}] npn $n errors $e rules $counts note $note
+    dict create status [expr {$ok ? "PASS" : "FAIL"}] npn $n errors $e rules $counts retried [flow::retried $log] note $note
 }
 
 # ------------------------------------------------------------ LVS
@@ -333,7 +343,8 @@ proc flow::lvs_jobs {gdsdir outdir names} {
         set d [file join $outdir lvs $c]
         file delete -force $d $d.fingers
         set net [flow::lvs_netlist $c [file join $outdir netlist]]
-        lappend jobs [list $c "( '$py' '$kit/klayout/tech/lvs/run_lvs.py' --layout='$gdsdir/$c.gds' --netlist='$net' --topcell=$c --run_mode=deep --run_dir='$d'; rc=\$?; '$py' '$here/fingers.py' '$d'/*.lvsdb > '$d.fingers' 2>&1; exit \$rc )" $d.log]
+        set lvs [flow::again "rm -rf '$d'; '$py' '$kit/klayout/tech/lvs/run_lvs.py' --layout='$gdsdir/$c.gds' --netlist='$net' --topcell=$c --run_mode=deep --run_dir='$d'" $d.log]
+        lappend jobs [list $c "( $lvs; rc=\$?; '$py' '$here/fingers.py' '$d'/*.lvsdb > '$d.fingers' 2>&1; exit \$rc )" $d.log]
     }
     return $jobs
 }
@@ -362,7 +373,7 @@ proc flow::lvs_result {outdir c} {
     if {[dict get $f status] ne "PASS"} { lappend note "fingers: [dict get $f note]" }
     set dum [flow::slurp [file join $outdir netlist $c.dummies]]
     dict create status [expr {$note eq "" ? "PASS" : "FAIL"}] devices $lay dummies $dum \
-        fingers [dict remove $f note] note [join $note "; "]
+        fingers [dict remove $f note] retried [flow::retried $d.log] note [join $note "; "]
 }
 
 # MOS finger check: the deck compares W and L only (the fingers of a device

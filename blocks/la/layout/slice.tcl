@@ -1,9 +1,9 @@
 # The amplifier slice la_slice (Magic Tcl): places la_gs1, la_gs2, la_gs3
 # in a row on the common frame of stages.tcl, the middle-bank unit under
 # stage 2 and the bank reference beside it, and routes them:
-#   stage to stage  collector buses (y -1.75 upper, -2.5 lower) leave on the
+#   stage to stage  collector buses (y -1.7 upper, -3.5 lower) leave on the
 #                   right, climb on metal3 to the next stage's base buses
-#                   (y 2.5, 1.75): upper to upper, lower to lower, the upper
+#                   (y 3.5, 1.7): upper to upper, lower to lower, the upper
 #                   one climbing first so the two never cross; both nets of
 #                   a pair are the same length on the same layers
 #   bank unit       p and n climb straight up on metal3 to stage 2's taps,

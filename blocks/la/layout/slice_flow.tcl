@@ -129,8 +129,8 @@ proc slice::signoff {} {
     dict for {n v} $flt {
         set f [dict get $v found]
         set what [expr {[dict exists $f rules] && [dict get $f rules] ne "" ? [dict keys [dict get $f rules]] : [dict get $f note]}]
+        # caught: the check failed as it must (or, expect=pass, passed)
         set verdict [expr {[dict get $v status] eq "PASS" ? "caught" : "MISSED"}]
-        if {[dict get $v expect] eq "pass"} { set verdict [expr {[dict get $v status] eq "PASS" ? "caught" : "MISSED"}] }
         append t [list fault $n $verdict cell=[dict get $v cell] check=[dict get $v check] expect=[dict get $v expect] \
             result=[dict get $f status] [slice::clean $what]] \n
     }
@@ -141,6 +141,9 @@ proc slice::clean {s} { string map {\{ ( \} ) \" '} $s }
 proc slice::line {check status args} {
     set note [lindex $args end]
     set w [list $check $status {*}[lrange $args 0 end-1]]
+    upvar 1 d d
+    # a KLayout run that crashed and was run again (checks.tcl, flow::again)
+    if {[info exists d] && [dict exists $d retried] && [dict get $d retried]} { lappend w retried=1 }
     if {$note ne ""} { lappend w "note: [slice::clean $note]" }
     return "$w\n"
 }

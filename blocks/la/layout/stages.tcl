@@ -3,8 +3,8 @@
 # cell being edited.  Every stage has the same frame, so the slice abuts
 # them on common rails:
 #   y = 0        pair row (emitters), dummies at both ends, closed ring;
-#                inputs leave on the left (metal2, base buses at y 1.75 and
-#                2.5), outputs on the right (collector buses at -1.75, -2.5)
+#                inputs leave on the left (metal2, base buses at y 1.7 and
+#                3.5), outputs on the right (collector buses at -1.7, -3.5)
 #   below        rppd loads hanging from the collector buses, the vdd strap
 #                (metal1 to metal4) centred at y = yV
 #   y = yT       tail row: the tail units and the mirror diode in their own
