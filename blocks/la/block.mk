@@ -70,5 +70,7 @@ TEST_TARGETS += la-ci
 
 # The bias sub-block has its own datasheet and targets.
 include $(LA_DIR)/bias.mk
-include $(LA_DIR)/slice_pex.mk
+# The layout slice: layout sign-off first, then extraction and the
+# post-layout bench (make test runs them in this order).
 include $(LA_DIR)/slice.mk
+include $(LA_DIR)/slice_pex.mk

@@ -11,9 +11,13 @@ SLICE_PEX := $(TCLSH) $(LA_DIR)/pex/slice_pex.tcl
 .PHONY: la-slice-pex la-slice-pex-fault
 
 la-slice-pex: tools  ## la: extract the slice layout (Magic RC), la_slice_ac on both netlists at the ci corners, write blocks/la/doc/slice_signoff.md
+	@test -f $(LA_BUILD)/layout/la_slice.mag || $(MAKE) --no-print-directory la-slice-layout
 	$(SLICE_PEX) extract
 	$(SLICE_PEX) sim
 	$(SLICE_PEX) report
 
-la-slice-pex-fault: la-slice-pex  ## la: a capacitance on o2p sized just past the slice's bandwidth budget must be flagged, one just inside must not
+la-slice-pex-fault: tools  ## la: a capacitance on o2p sized just past the slice's bandwidth budget must be flagged, one just inside must not
+	@test -f $(LA_BUILD)/pex/results/la_slice_ac_rc.internal || $(MAKE) --no-print-directory la-slice-pex
 	$(SLICE_PEX) fault
+
+TEST_TARGETS += la-slice-pex la-slice-pex-fault

@@ -13,9 +13,9 @@ brown-out supervisor that holds the controller in reset.
 | `common` | `blocks/common/` | layout library: device cells, common-centroid pair, guard rings, DRC/LVS/PEX drivers |
 
 The specification is `spec/amtrell_spec.yaml` (every limit lives there once,
-with the brief's figure beside it); the hand analysis that fixed it is
-`doc/milestone1.md`. The brief and the two published designs it follows are in
-`../shared/refs/` (index: `../shared/refs/INDEX.md`).
+with the requirement's figure beside it); the hand analysis that fixed it is
+`doc/milestone1.md`. The customer's requirements and the two published designs
+they follow are in `../shared/refs/` (index: `../shared/refs/INDEX.md`).
 
 ## Set-up and the two commands
 
@@ -34,26 +34,35 @@ Checked with: ngspice 45, xschem 3.4.7, Magic 8.3.629, KLayout 0.30.8,
 OpenVAF, Verilator 5.046, Icarus Verilog 13.0, Tcl 8.6 with tcllib 2.0,
 CACE 2.13.0, IHP-Open-PDK ihp-sg13g2 0.3.0.
 
-Every package the brief names is served here. The brief's Icarus route inside
+Every package the requirements name is served here. The Icarus route inside
 ngspice (d_cosim with Icarus) is not available in this ngspice build (no
 libvvp); the co-simulation uses Verilator through d_cosim and Icarus stand-alone.
 
-## Status (2026-12-16)
+## Status (2026-12-17)
 
 | block | state | what `make test` holds |
 |---|---|---|
-| milestone 1 | done: table fixed, `doc/milestone1.md` generated | spec lint, checker failure cases, analysis short form |
-| layout groundwork | done (issue 3) | DRC, LVS, PEX of every device cell and the common-centroid pair, four planted faults |
-| supervisor | trips, hysteresis, reset timing, current pass at ci corners + extremes and 30-seed MC | `sup-test`; the joint yield runs **standalone** (LA gain not yet checked per seed, see below) |
+| milestone 1 | table fixed, `doc/milestone1.md` generated | spec lint, checker failure cases, analysis short form |
+| layout library | device cells and the common-centroid pair DRC/LVS clean | DRC, LVS, guard ring, MOS fingers, PEX of the pair, planted faults (`layout-test`) |
+| la slice | stages 1-2 with one middle-bank unit, stage 3 as load: layout DRC (with antenna rules), LVS and guard-ring clean; extracted | `la-slice-signoff` (eleven planted faults), `la-slice-pex`, `la-slice-pex-fault`; report `blocks/la/doc/slice_signoff.md` |
+| supervisor | trips, hysteresis, reset timing, current pass at ci corners + extremes and 20-seed MC | `sup-test`; the joint yield runs **standalone** (LA gain not yet checked per seed, see below) |
 | ctrl | RTL, Icarus cases, Python reference, fault | `ctrl-test`; `cosim-short` + `cosim-fault` |
-| la | **not signed off** (issue 4 open) | `la-ci`: gain, bandwidth, loop cutoff at the ci corners; planted tail fault |
+| la | **not signed off** | `la-ci`: gain, bandwidth, loop cutoff at the ci corners; planted tail fault |
 
-Open LA problems, measured (the benches exist and run by `make la-test`, which fails today):
+`make test` prints each target's time at its end (`build/test_times.txt`).
+A fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME) runs it
+in about 15 minutes.
 
+Unmet, measured:
+
+- The extracted slice reaches 9.1-11.5 GHz at the ci corners (VDD 1.35 V)
+  against its 14.98 GHz budget (the 7 GHz row over eight equal stages, two of
+  them in the slice); the schematic slice reaches 11.6-15.2 GHz.  CI prints
+  an `UNMET slice_bw` line per corner.
 - Core current 32.7 mA against 30 mA at hbt/res bcs, mos ff, 1.65 V, 125 C: the PTAT bias raises every tail by the absolute temperature (22.9 mA at typical).
-- The offset loop now senses the LA output (it must: sensing ahead of the middle bank, as first drawn, left stage 3-7 offsets uncorrected, 0.8-1.8 mV input-referred with an ideal loop). With mismatch its closed-loop operating point converges for most seeds (residual 0.01-0.14 mV on the seeds run), but for about 3 in 30 the DC solver lands on a latched, saturated solution and for others it needs the retry variants of `blocks/la/retry.tcl`; the gain MC that the supervisor's joint yield needs is therefore not in CI.
-- Because the loop senses the output it would, left on, also cancel the middle and fine banks over its time constant (about 1 us); the controller keeps it on while the coarse bank is at its zero code, so a long search with the loop on drifts. The controller should switch it off for the whole search; to be done with the LA sign-off.
-- The eye benches stop on "timestep too small" at the 500 mVpp overload at some corners; the bank bench takes about 6 minutes a corner.
+- The offset loop senses the LA output (sensing ahead of the middle bank left stage 3-7 offsets uncorrected, 0.8-1.8 mV input-referred with an ideal loop). With mismatch its closed-loop operating point converges for most seeds (residual 0.01-0.14 mV on the seeds run), but for about 3 in 30 the DC solver lands on a latched, saturated solution and for others it needs the retry variants of `blocks/la/retry.tcl`; the gain MC that the supervisor's joint yield needs is therefore not in CI.
+- Because the loop senses the output it would, left on, also cancel the middle and fine banks over its time constant (about 1 us); the controller keeps it on while the coarse bank is at its zero code, so a long search with the loop on drifts.
+- The eye benches stop on "timestep too small" at the 500 mVpp overload at some corners; the bank bench takes about 6 minutes a corner.  These benches run in `make la-test`, not yet in `make test`.
 
 ## Layout of the repository
 
@@ -67,7 +76,7 @@ checker `tcl/check.tcl`), milestone 1 scripts in `analysis/`, test inputs in
 `make analysis` (about 5 minutes on 8 cores) reruns the Tcl-driven ngspice
 sweeps and rewrites `doc/milestone1.md`; CI runs the short form
 (`make analysis-short`). `tcl/check.tcl` holds measured figures against the
-table and prints, per row: brief figure, limit, worst measured (and where),
+table and prints, per row: the requirement's figure, limit, worst measured (and where),
 margin, PASS/FAIL. `tests/cases/check/` proves it fails on a value out of
 limit, a malformed line, a missing row, an unknown row, a NaN and a simulator
 error.
