@@ -33,6 +33,8 @@ include mk/tools.mk
 include mk/spec.mk
 include mk/analysis.mk
 include $(sort $(wildcard blocks/*/block.mk))
+# last: the list of unmet figures and items not built, from all results
+TEST_TARGETS += unmet
 
 all: tools $(ALL_TARGETS)   ## characterise every block at typical, write datasheets
 # make test runs the checks one after the other (each fills the cores with

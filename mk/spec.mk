@@ -7,8 +7,18 @@ RESULTS   = $(wildcard $(BUILD)/results/*.res)
 spec-lint: tools  ## spec: load and validate spec/amtrell_spec.yaml (brief rows present, in order)
 	$(TCLSH) $(ROOT)/tests/spec_lint.tcl
 
-check-cases: tools  ## spec: the checker must fail on bad results (tests/cases/check)
+check-cases: tools  ## spec: the checker and the unmet list must fail on bad input (tests/cases/check, tests/cases/unmet)
 	$(TCLSH) $(ROOT)/tests/check_cases.tcl
+	$(TCLSH) $(ROOT)/tests/unmet_cases.tcl
+
+# The list of unmet figures and items not built (tcl/unmet.tcl), from every
+# results file under build/results: the last step of make test.
+.PHONY: unmet unmet-readme
+unmet: tools  ## spec: print the list of unmet figures and items not built; fails on an unregistered failure, a stale register entry, a missing row or an unchecked deliverable
+	$(TCLSH) $(ROOT)/tcl/unmet.tcl --targets "$(TEST_TARGETS)"
+
+unmet-readme: tools  ## spec: rewrite the README's unmet list from the last results
+	$(TCLSH) $(ROOT)/tcl/unmet.tcl --targets "$(TEST_TARGETS)" --write-readme
 
 spec-check: tools  ## spec: hold every measured figure in build/results against the table
 	@mkdir -p $(BUILD)/results

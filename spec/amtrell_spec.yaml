@@ -46,21 +46,25 @@ corner_sets:
     sets:
       - {hbt: [typ, bcs, wcs], res: [typ, bcs, wcs], cap: [typ, bcs, wcs], mos: [tt, ss, ff, sf, fs], vdd: [1.35, 1.5, 1.65], temp: [-40, 27, 125]}
 
-# Benches; built: no until the bench exists (a row of an unbuilt bench is
-# printed as NOT BUILT; a row of a built bench without a measurement fails).
+# Benches.  built: the bench exists; ci: CI (make test) runs it, over the
+# corner set `corners` and, where matching matters, `mc` fixed seeds (a
+# param name).  The checker holds a row measured at fewer corners or seeds
+# than its bench's CI set as MISSING.  A row of an unbuilt bench, or of a
+# bench CI does not run yet, is printed as NOT BUILT / NOT IN CI and stays on
+# the list of unmet items (tcl/unmet.tcl).
 benches:
-  la_ac: {block: la, built: yes}
-  la_eye: {block: la, built: yes}
-  la_banks: {block: la, built: yes}
-  la_offset: {block: la, built: yes}
-  la_vce: {block: la, built: yes}
-  la_current: {block: la, built: yes}
-  la_noise: {block: la, built: yes}
-  la_loop: {block: la, built: yes}
-  sup_ramp:     {block: supervisor, built: yes}
-  sup_power:    {block: supervisor, built: yes}
-  sup_dip:      {block: supervisor, built: yes}
-  yield:        {block: supervisor, built: yes}
+  la_ac:        {block: la, built: yes, ci: yes, corners: ci}
+  la_eye:       {block: la, built: yes, ci: no}
+  la_banks:     {block: la, built: yes, ci: no}
+  la_offset:    {block: la, built: yes, ci: no}
+  la_vce:       {block: la, built: yes, ci: no}
+  la_current:   {block: la, built: yes, ci: no}
+  la_noise:     {block: la, built: yes, ci: no}
+  la_loop:      {block: la, built: yes, ci: yes, corners: ci}
+  sup_ramp:     {block: supervisor, built: yes, ci: yes, corners: ci, mc: mc_ci}
+  sup_power:    {block: supervisor, built: yes, ci: yes, corners: ci}
+  sup_dip:      {block: supervisor, built: yes, ci: yes, corners: typ}
+  yield:        {block: supervisor, built: yes, ci: yes, corners: typ}
 
 rows:
   # ---- the brief's table, in its order ----
@@ -126,25 +130,21 @@ rows:
     title: Middle bank input-referred step
     source: brief
     brief: "1 mV"
-    limit: {min: 0.6, max: 1.6}
+    limit: {min: 0.8, max: 1.2}
     unit: mV
     conditions: "every code, corners, temperatures"
     bench: la_banks
-    revised: yes
-    reason: "The step is the bank's node step over the gain of TA0 and stages 1-2, which moves with the HBT corner (0.75..1.39 mV over the grid); the window is that spread plus 10 %. What the search needs is the coverage row below, which holds at every corner."
-    evidence: "doc/milestone1.md section 6"
+    note: "+-20 % around the nominal step, the window of the coarse row (a wider window set at milestone 1 eased the limit and is withdrawn)"
 
   - id: step_fine
     title: Fine bank input-referred step
     source: brief
     brief: "0.2 mV"
-    limit: {min: 0.1, max: 0.4}
+    limit: {min: 0.16, max: 0.24}
     unit: mV
     conditions: "every code, corners, temperatures"
     bench: la_banks
-    revised: yes
-    reason: "Behind five gain stages the step moves 0.12..0.37 mV with the HBT corner and temperature; the window is that spread with margin. Coverage of the middle step holds at every corner (row cover_fine)."
-    evidence: "doc/milestone1.md section 6"
+    note: "+-20 % around the nominal step, the window of the coarse row (a wider window set at milestone 1 eased the limit and is withdrawn)"
 
   - id: mono_coarse
     title: Coarse bank monotonic (1 = yes)

@@ -24,7 +24,7 @@ proc write {dir name text} {
     return $f
 }
 proc expect_fail {what row files} {
-    set rc [catch {exec tclsh [file join $::amtrell::root tcl check.tcl] {*}$files 2>@1} out]
+    set rc [catch {exec tclsh [file join $::amtrell::root tcl check.tcl] --register none {*}$files 2>@1} out]
     set failed [regexp "\\| $row \\|\[^\\n\]*\\| FAIL \\|" $out]
     if {!$rc || !$failed} {
         puts $out

@@ -28,13 +28,10 @@ set bad [file join $dir supervisor_fault.spice]
 set fh [open $bad w]; puts -nonewline $fh [join $out \n]; close $fh
 puts "fault: RB1-RB4 at [expr {100*$frac}] % of their length in $bad"
 bench::run supervisor sup_ramp [spec::corner_set typ] -dut $bad -out sup_ramp_fault -tag sup_ramp_fault -retry $::sup_retry
-# the real checker and limits; only sup_ramp counts as built in this copy
-set fh [open [file join $R spec amtrell_spec.yaml]]; set sp [read $fh]; close $fh
-set sp [regsub -all -line {^(\s+\w+:\s*\{block:\s*\w+,\s*built:\s*)yes(\})} $sp {\1no\2}]
-set sp [regsub -line {^(\s+sup_ramp:\s*\{block:\s*\w+,\s*built:\s*)no(\})} $sp {\1yes\2}]
-set tmp [file join $dir spec_sup_ramp.yaml]
-set fh [open $tmp w]; puts -nonewline $fh $sp; close $fh
-set rc [catch {exec tclsh [file join $R tcl check.tcl] --spec $tmp [file join $R build results sup_ramp_fault.res] 2>@1} msg]
+# the real checker and limits, on the trip rows the fault must move (a
+# row measured at typical alone is short of its CI corners: MISSING when
+# inside its limit, FAIL when out of it, which is what is looked for)
+set rc [catch {exec tclsh [file join $R tcl check.tcl] --register none --rows bo_rise,bo_fall [file join $R build results sup_ramp_fault.res] 2>@1} msg]
 puts $msg
 set trips {}
 foreach l [split $msg \n] { if {[regexp {^\| (bo_rise|bo_fall) \|.*\| FAIL \|$} $l -> id]} { lappend trips $id } }

@@ -271,14 +271,25 @@ proc spx::sim {} {
 # Budget check of one run: an UNMET line for every corner under the budget
 # (at the start of the line for the slice itself, which the list of unmet
 # figures collects; indented and tagged for the planted-fault copies).
+# The slice itself also writes build/results/la_slice_bw.figures, one line
+# a corner (figure, value, limit, corner, verdict), for the list of unmet
+# figures (tcl/unmet.tcl).
 proc spx::check {res bud {tag ""}} {
     set unmet {}
+    set fig {}
     dict for {lab v} $res {
         set bw [dict get $v slice_bw]
-        if {$bw < [dict get $bud slice_bw]} {
+        set ok [expr {$bw >= [dict get $bud slice_bw]}]
+        lappend fig [format "slice_bw %.3f %.3f %s %s" $bw [dict get $bud slice_bw] $lab [expr {$ok ? "PASS" : "UNMET"}]]
+        if {!$ok} {
             lappend unmet $lab
             puts [format "%sUNMET slice_bw%s %.2fGHz %.2fGHz %s" [expr {$tag eq "" ? "" : "  planted: "}] $tag $bw [dict get $bud slice_bw] $lab]
         }
+    }
+    if {$tag eq ""} {
+        set f [file join $::amtrell::root build results la_slice_bw.figures]
+        file mkdir [file dirname $f]
+        pex::spit $f "[join $fig \n]\n"
     }
     return $unmet
 }

@@ -1,0 +1,2 @@
+# no figure registered as unmet: every failing row fails
+unmet: []

@@ -1,0 +1,3 @@
+deliverables:
+  - {id: d_built, kind: bench, what: "a built bench", built: yes, check: [t-one]}
+  - {id: d_todo, kind: view, what: "a view not built yet", built: no}

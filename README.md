@@ -53,16 +53,31 @@ libvvp); the co-simulation uses Verilator through d_cosim and Icarus stand-alone
 A fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME) runs it
 in about 15 minutes.
 
-Unmet, measured:
+## Unmet figures and items not built
 
-- The extracted slice reaches 9.1-11.5 GHz at the ci corners (VDD 1.35 V)
-  against its 14.98 GHz budget (the 7 GHz row over eight equal stages, two of
-  them in the slice); the schematic slice reaches 11.6-15.2 GHz.  CI prints
-  an `UNMET slice_bw` line per corner.
+`make test` ends with the list of every row of the specification that is not
+met (with its figure, corner and the best figure so far), every flow figure
+out of its limit (the slice's bandwidth budget), and every row, cell, view,
+bench and planted fault of the specification not built yet
+(`tcl/unmet.tcl`).  Its sources: the checker over `build/results`, the
+register of unmet figures `spec/unmet.yaml` (best figure and every attempt),
+and the deliverables `spec/deliverables.yaml`.  CI fails on a failing row or
+figure that is not registered, on a registered one that now passes, on a row
+short of its bench's corners or seeds, and on a deliverable marked built
+whose check `make test` does not run; the cases are in `tests/cases/unmet/`.
+No release is tagged while the list holds an item.  The list as of the last
+`make unmet-readme` (CI checks that it names the same items):
+
+<!-- unmet:begin -->
+<!-- unmet:end -->
+
+What the register records, in short:
+
+- The LA bandwidth 3 dB under its 100 MHz - 1 GHz passband gain misses 7 GHz at the slow, hot corners; the extracted slice reaches 9.1-11.5 GHz at the ci corners against its 14.98 GHz budget (the 7 GHz row over eight equal stages, two of them in the slice).
 - Core current 32.7 mA against 30 mA at hbt/res bcs, mos ff, 1.65 V, 125 C: the PTAT bias raises every tail by the absolute temperature (22.9 mA at typical).
-- The offset loop senses the LA output (sensing ahead of the middle bank left stage 3-7 offsets uncorrected, 0.8-1.8 mV input-referred with an ideal loop). With mismatch its closed-loop operating point converges for most seeds (residual 0.01-0.14 mV on the seeds run), but for about 3 in 30 the DC solver lands on a latched, saturated solution and for others it needs the retry variants of `blocks/la/retry.tcl`; the gain MC that the supervisor's joint yield needs is therefore not in CI.
-- Because the loop senses the output it would, left on, also cancel the middle and fine banks over its time constant (about 1 us); the controller keeps it on while the coarse bank is at its zero code, so a long search with the loop on drifts.
-- The eye benches stop on "timestep too small" at the 500 mVpp overload at some corners; the bank bench takes about 6 minutes a corner.  These benches run in `make la-test`, not yet in `make test`.
+- The bank steps follow the stages' PTAT-over-rppd bias: 26.6 / 1.45 / 0.37 mV at hbt wcs / res wcs / 125 C and 15.5 / 0.66 / 0.11 mV at hbt bcs / res bcs / -40 C against 20 / 1 / 0.2 mV +-20 %.
+- The offset loop senses the LA output (sensing ahead of the middle bank left stage 3-7 offsets uncorrected, 0.8-1.8 mV input-referred with an ideal loop); left on, it would also cancel the middle and fine banks over its time constant (about 1 us).
+- The eye, bank, offset, VCE, current and noise benches exist and run in `make la-test`, not yet in `make test` (their rows are NOT IN CI).
 
 ## Layout of the repository
 
