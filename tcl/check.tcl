@@ -104,7 +104,7 @@ proc coverage {bench ms} {
     set corners {}; set seeds {}
     foreach m $ms {
         set c [lindex $m 1]
-        if {[regexp {mismatch#(\d+)$} $c -> n]} { lappend seeds $n } else { lappend corners $c }
+        if {[regexp {mismatch#(\d+)(/|$)} $c -> n]} { lappend seeds $n } else { lappend corners $c }
     }
     set corners [lsort -unique $corners]; set seeds [lsort -unique $seeds]
     if {[dict exists $d corners]} {
@@ -171,7 +171,7 @@ foreach r [spec::rows] {
     if {$short ne ""} { append where "; short: $short" }
     if {$st eq "STALE"} { append where "; registered as unmet in spec/unmet.yaml but inside its limit: remove the entry" }
     lappend rows [list $id $brief $lim $where [format "%+.3g %s" $mg $unit] $st]
-    lappend tsv [list $id $st $v $c $mg $bench]
+    lappend tsv [list $id $st $v $c $mg $bench [expr {$short ne "" ? "short: $short" : ""}]]
 }
 
 if {![llength $rows]} { bad "no row of the table belongs to block '$block'" }

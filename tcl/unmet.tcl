@@ -55,11 +55,12 @@ if {![file exists $tsv]} {
 } else {
     set fh [open $tsv]
     while {[gets $fh l] >= 0} {
-        lassign [split $l \t] id st v c mg bench
+        lassign [split $l \t] id st v c mg bench note
         if {$st eq "PASS"} continue
         set unit [dict get [spec::row $id] unit]
         set fig [expr {$v eq "-" ? "-" : "$v $unit"}]
         set where [expr {$c eq "-" ? "bench $bench" : $c}]
+        if {$note ne ""} { append where " ($note)" }
         if {[spec::registered $id]} {
             set b [dict get [spec::register] $id best]
             append where "; best so far [dict get $b figure] at [dict get $b corner]"
