@@ -33,8 +33,9 @@ namespace eval la {
 # to its base by a metal1 bar on its outer side (no via in the current
 # path).  The emitters are joined by a metal1 strap from the ring's other
 # side and a metal2 strap, and by via stacks to a metal4 vss strap over the
-# row.  Returns te (metal2 bus), ib (metal2 bus, out on the left), vss
-# (metal4 strap), ring.
+# row.  The stage's tail take-off (metal3, down from the pair at x = xm)
+# meets te there (la::te_via).  Returns te (metal2 bus), ib (metal2 bus,
+# out on the left), vss (metal4 strap), ring.
 proc la::tail_row {xm nqt {mside right}} {
     variable yT
     set wt [expr {$nqt*7.15 - 0.4}]
@@ -77,6 +78,7 @@ proc la::tail_row {xm nqt {mside right}} {
     }
     set vss [list m4 $tx1 [expr {$yT-0.8}] $tx2 [expr {$yT+0.8}]]
     amt::rect {*}$vss
+    la::te_via $xm $te
     dict create te $te ib $ib vss $vss ring [list $rx1 $ry1 $rx2 $ry2]
 }
 
@@ -135,7 +137,6 @@ proc la::pair_stage {units order nqt {bswap 0} {mside right}} {
     lassign [dict get $p tail] xa - xb
     set xm [expr {($xa + $xb)/2.0}]
     set t [la::tail_row $xm $nqt $mside]
-    la::te_via $xm [dict get $t te]
     lassign [dict get $p ring] rx1 ry1 rx2 ry2
     set pins [dict get $p pins]
     set b [dict get $p buses]
@@ -146,12 +147,18 @@ proc la::pair_stage {units order nqt {bswap 0} {mside right}} {
     }
     lassign [dict get $p vcc] x1 - x2 y2
     dict set term vdd [la::vdd_strap $x1 $x2 $y2]
+    la::finish $term $t [list $rx1 $ry1 $rx2 $ry2]
+}
+
+# The end of every stage: vss and ib (out on the left) from the tail row
+# t, the pair ring and the tail ring joined, the port labels.
+proc la::finish {term t ring} {
     dict set term vss [dict get $t vss]
     lassign [dict get $t ib] ix1 iy1 - iy2
     dict set term ib [list m2 $ix1 $iy1 [expr {$ix1+0.5}] $iy2]
-    dict set term ring [list $rx1 $ry1 $rx2 $ry2]
+    dict set term ring $ring
     dict set term tailring [dict get $t ring]
-    la::ring_straps [dict get $term ring] [dict get $t ring]
+    la::ring_straps $ring [dict get $t ring]
     la::ports $term
     return $term
 }
@@ -254,13 +261,5 @@ proc la::gs2 {} {
     amt::rect via2 [expr {$xm-$h+0.05}] [expr {$hy1+0.05}] [expr {$xm+$h-0.05}] [expr {$hy2-0.05}]
     amt::rect m3 [expr {$xm-$h}] $hy1 [expr {$xm+$h}] [expr {$yT-1.75}]
     set t [la::tail_row $xm 4]
-    la::te_via $xm [dict get $t te]
-    dict set term vss [dict get $t vss]
-    lassign [dict get $t ib] ix1 iy1 - iy2
-    dict set term ib [list m2 $ix1 $iy1 [expr {$ix1+0.5}] $iy2]
-    dict set term ring [list $rx1 $ry1 $rx2 $ry2]
-    dict set term tailring [dict get $t ring]
-    la::ring_straps [dict get $term ring] [dict get $t ring]
-    la::ports $term
-    return $term
+    la::finish $term $t [list $rx1 $ry1 $rx2 $ry2]
 }
