@@ -33,6 +33,20 @@ namespace eval flow {
 # ------------------------------------------------------------ utilities
 proc flow::slurp {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
 proc flow::spit {f text} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $text; close $h }
+# Results of a check in <dir>/<check>.txt, one line a cell: {cell dict}.
+proc flow::store {dir check results} {
+    set t ""
+    dict for {k v} $results { append t [list $k $v] \n }
+    flow::spit [file join $dir $check.txt] $t
+}
+proc flow::results {dir check} {
+    set f [file join $dir $check.txt]
+    set d {}
+    if {[file exists $f]} {
+        foreach line [split [flow::slurp $f] \n] { if {[llength $line] == 2} { dict set d {*}$line } }
+    }
+    return $d
+}
 # A word for sh, single-quoted.
 proc flow::shq {s} { return '[string map {' '\\''} $s]' }
 

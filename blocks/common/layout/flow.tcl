@@ -23,20 +23,6 @@ proc flow::param {cell key} {
     error "flow: unknown cell $cell"
 }
 proc flow::kind {cell} { variable table; foreach {n k p} $table { if {$n eq $cell} { return $k } } }
-proc flow::store {check results} {
-    variable res
-    set t ""
-    dict for {k v} $results { append t [list $k $v] \n }
-    flow::spit [file join $res $check.txt] $t
-}
-proc flow::results {check} {
-    variable res
-    set f [file join $res $check.txt]
-    if {![file exists $f]} { return {} }
-    set d {}
-    foreach line [split [flow::slurp $f] \n] { if {[llength $line] == 2} { dict set d {*}$line } }
-    return $d
-}
 
 # ------------------------------------------------------------ gen
 proc flow::gen {} {
@@ -250,9 +236,9 @@ proc flow::gen_cmd {cell edit dir} {
 # ------------------------------------------------------------ report
 proc flow::fmt {v} { format %.4g $v }
 proc flow::report {} {
-    variable root; variable tol; variable bench
-    set drc [flow::results drc]; set lvs [flow::results lvs]; set grd [flow::results guard]
-    set pex [flow::results pex]; set flt [flow::results faults]
+    variable root; variable tol; variable bench; variable res
+    set drc [flow::results $res drc]; set lvs [flow::results $res lvs]; set grd [flow::results $res guard]
+    set pex [flow::results $res pex]; set flt [flow::results $res faults]
     set md "# Layout groundwork: test cells\n\n"
     append md "Written by `make layout-test` (blocks/common/layout/flow.tcl report) from the results of the checks; do not edit.\n"
     append md "Kit $::env(PDK); KLayout DRC full deck (density off: the cells are not finished tiles), KLayout LVS deep mode, Magic extraction with the patched tech copy (see kit_workarounds.md).\n\n"
@@ -315,7 +301,7 @@ proc flow::main {check} {
         default { puts stderr "usage: flow.tcl gen|drc|lvs|guard|pex|faults|report"; exit 2 }
     }
     set r [flow::$check]
-    flow::store $check $r
+    flow::store $flow::res $check $r
     set bad 0
     dict for {c v} $r {
         set s [dict get $v status]

@@ -30,22 +30,6 @@ set flow::antenna 1
 # la_gs3, la_mid_unit); the schematic has none
 set flow::layout_dummies {la_slice 8 la_gs1 2 la_gs2 2 la_gs3 2 la_mid_unit 2 la_mid_ref 0}
 
-proc slice::store {check results} {
-    variable res
-    set t ""
-    dict for {k v} $results { append t [list $k $v] \n }
-    flow::spit [file join $res $check.txt] $t
-}
-proc slice::load {check} {
-    variable res
-    set f [file join $res $check.txt]
-    set d {}
-    if {[file exists $f]} {
-        foreach line [split [flow::slurp $f] \n] { if {[llength $line] == 2} { dict set d {*}$line } }
-    }
-    return $d
-}
-
 # Magic command drawing cell (la_slice or a sub-cell alone) with an edit.
 proc slice::draw_cmd {cell edit dir} {
     variable here
@@ -107,7 +91,8 @@ proc slice::longest {a b} {
 # a Tcl list of words (key=value) for the report writers.
 proc slice::signoff {} {
     variable res; variable top
-    set drc [slice::load drc]; set lvs [slice::load lvs]; set grd [slice::load guard]; set flt [slice::load faults]
+    set drc [flow::results $res drc]; set lvs [flow::results $res lvs]; set grd [flow::results $res guard]
+    set flt [flow::results $res faults]
     set t ""
     if {[dict exists $drc $top]} {
         set d [dict get $drc $top]
@@ -159,7 +144,7 @@ proc slice::main {what} {
     }
     set bad 0
     dict for {c r} [slice::run $checks] {
-        slice::store $c $r
+        flow::store $slice::res $c $r
         dict for {n v} $r {
             if {[dict get $v status] ne "PASS"} { incr bad }
             puts [format "%-6s %-10s %-5s %s" $c $n [dict get $v status] [dict remove $v status]]
