@@ -22,6 +22,14 @@ proc spx::fault_net {c {src ""}} {
     pex::spit $f [join $out \n]
     return $f
 }
+# One copy, capacitance c on o2p, through the budget check at every ci
+# corner: {bandwidth at corner best, flagged there, the corners flagged}.
+proc spx::fault_case {c src best bud out tag must} {
+    puts "fault: o2p + [spx::fmt [expr {$c*1e15}] 4] fF ($must be flagged at $best):"
+    set r [spx::run $out [spec::corner_set ci] [spx::fault_net $c $src]]
+    set u [spx::check $r $bud " ($tag)"]
+    list [dict get $r $best slice_bw] [expr {$best in $u}] $u
+}
 proc spx::fault {} {
     variable build; variable fault
     set t0 [clock milliseconds]
@@ -81,16 +89,11 @@ proc spx::fault {} {
     }
     dict set res steps $steps
     # the budget check on both copies, every ci corner
-    set cs [spec::corner_set ci]
-    puts "fault: o2p + [spx::fmt [expr {$cout*1e15}] 4] fF (must be flagged at $best):"
-    set rout [spx::run la_slice_ac_fault $cs [spx::fault_net $cout $src]]
-    set uout [spx::check $rout $bud " (fault)"]
-    set res [dict merge $res [dict create cout $cout bw_out [dict get $rout $best slice_bw] flagged [expr {$best in $uout}] unmet_out $uout]]
+    lassign [spx::fault_case $cout $src $best $bud la_slice_ac_fault fault must] bw f u
+    set res [dict merge $res [dict create cout $cout bw_out $bw flagged $f unmet_out $u]]
     if {$cin ne ""} {
-        puts "fault: o2p + [spx::fmt [expr {$cin*1e15}] 4] fF (must not be flagged at $best):"
-        set rin [spx::run la_slice_ac_inside $cs [spx::fault_net $cin $src]]
-        set uin [spx::check $rin $bud " (inside)"]
-        set res [dict merge $res [dict create cin $cin bw_in [dict get $rin $best slice_bw] inside_flagged [expr {$best in $uin}] unmet_in $uin]]
+        lassign [spx::fault_case $cin $src $best $bud la_slice_ac_inside inside "must not"] bw f u
+        set res [dict merge $res [dict create cin $cin bw_in $bw inside_flagged $f unmet_in $u]]
     }
     dict set res seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     pex::spit [file join $build fault.txt] $res
