@@ -4,9 +4,11 @@
 # and exits non-zero when any cell fails; 'report' turns the results into
 # blocks/common/doc/layout_report.md.  The checks themselves (parallel jobs,
 # KLayout runs and their parsing, netlists, planted faults) are in
-# checks.tcl, shared with the blocks' own layout flows.
+# checks.tcl, the extraction in pex.tcl, both shared with the blocks' own
+# layout flows.
 package require amtrell
 source [file join [file dirname [file normalize [info script]]] checks.tcl]
+source [file join $flow::here pex.tcl]
 
 namespace eval flow {
     variable cells [file join $build cells]
@@ -96,52 +98,45 @@ proc flow::ext_check {cell schnet magnet} {
     if {$got eq ""} { lappend note "no device extracted" }
     dict create status [expr {$note eq "" ? "PASS" : "FAIL"}] note [join [lsort -unique $note] "; "]
 }
-proc flow::extract {names} {
-    variable here; variable cells; variable build
+# The check runs in the background (extract_start) while the PEX runs.
+proc flow::extract_start {names} {
+    variable cells; variable build; variable tech
     set out [file join $build ext]
     file delete -force $out
-    flow::magic [file join $here ext.tcl] [file join $build ext.log] AMT_IN $cells AMT_OUT $out AMT_CELLS $names
+    file mkdir $out
+    pex::magic_start $out ext $names AMT_IN $cells AMT_TECHDIR $tech
+}
+proc flow::extract {job names} {
+    variable build
+    pex::magic_wait $job
     set r {}
     foreach c $names {
         set sch [flow::xschem $c 0 [file join $build netlist sim]]
-        dict set r $c [flow::ext_check $c $sch [file join $out $c.spice]]
+        dict set r $c [flow::ext_check $c $sch [file join $build ext $c.spice]]
     }
     return $r
 }
 
 # ------------------------------------------------------------ PEX
-# The pair with its loads, from the schematic and from Magic's RC
-# extraction, in the same bench at the typical corner and at the operating
-# point of an LA gain stage (analysis/stage.tcl: 1 mA tail, output common
-# mode = input common mode, loaded by the next identical stage, here the
-# schematic pair): operating point, differential gain at 1 MHz and the
-# -3 dB bandwidth at the DUT outputs.
+# The pair with its loads, from the schematic and from the RC extraction
+# (pex.tcl: wiring resistance to every npn13G2 terminal, the extracted
+# capacitance, rppd at postsim=1 with its body capacitance), in the same
+# bench at the typical corner and at the operating point of an LA gain
+# stage (analysis/stage.tcl: 1 mA tail, output common mode = input common
+# mode, loaded by the next identical stage, here the schematic pair):
+# operating point, differential gain at 1 MHz and the -3 dB bandwidth at
+# the DUT outputs.
 namespace eval flow {
     variable bench {itail 1e-3 vcm_drop 0.125}
     # layout within these of the schematic
     variable tol {v 0.005 i 0.01 gain_db 0.3 bw 0.20}
 }
-proc flow::pex_deck {dir name net cell nx schnet} {
+proc flow::pex_deck {dir name net cell schnet} {
     variable bench
     set c [corners::make]
     set vdd [dict get $c vdd]
     set vcm [expr {$vdd - [dict get $bench vcm_drop]}]
     set t [flow::slurp $net]
-    # Magic writes each rppd body as a node of its own, tied to nothing but
-    # capacitors (flagged FLOATING); the rppd model carries that capacitance
-    # already, and the dangling node makes the DC matrix singular: drop it
-    set float {}
-    foreach {- a b} [regexp -all -inline -line {^C\S*\s+(\S+)\s+(\S+)\s.*FLOATING} $t] {
-        foreach n [list $a $b] { if {[string match a_* $n]} { lappend float $n } }
-    }
-    set keep {}
-    foreach line [split $t \n] {
-        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s} $line -> a b] && ($a in $float || $b in $float)} continue
-        lappend keep $line
-    }
-    set t [join $keep \n]
-    # Magic writes one npn13G2 per multi-emitter device: give it the Nx
-    if {$nx > 1} { regsub -all -nocase -line {(\snpn13g2\s.*)$} $t "\\1 Nx=$nx" t }
     # the next stage: the schematic pair under another name
     set load [flow::slurp $schnet]
     regsub -all -nocase "(\\.subckt\\s+)$cell\\s" $load {\1next_stage } load
@@ -189,17 +184,21 @@ echo "RESULT bw \$&bw"
     return $deck
 }
 proc flow::pex {} {
-    variable build; variable tol
-    set r [flow::extract [flow::cellnames]]
+    variable build; variable tol; variable cells; variable tech
+    set job [flow::extract_start [flow::cellnames]]
+    set p {}
     foreach c [flow::cellnames] {
         if {[flow::kind $c] ne "pair"} continue
         set dir [file join $build pex $c]
         file delete -force $dir
         set sch [flow::xschem $c 0 [file join $build netlist sim]]
-        set nx [flow::param $c nx]
-        set decks [list [flow::pex_deck $dir sch $sch $c 1 $sch] \
-                        [flow::pex_deck $dir rc [file join $build ext ${c}_rc.spice] $c $nx $sch]]
-        lassign [ngspice::run_many $decks] s l
+        regexp -nocase -line "^\\.subckt $c (.*)$" [flow::slurp $sch] -> pins
+        set net [file join $dir ${c}_rc.spice]
+        if {[catch {pex::extract $c [file join $dir ext] -in $cells -tech $tech -pins $pins -schnet $sch -net $net} ex]} {
+            dict set p $c [dict create status FAIL figures {} note [lindex [split $ex \n] 0]]
+            continue
+        }
+        lassign [ngspice::run_many [list [flow::pex_deck $dir sch $sch $c $sch] [flow::pex_deck $dir rc $net $c $sch]]] s l
         set note {}
         set fig {}
         foreach k {voutp voutn vtail ivcc gain_db bw} {
@@ -212,10 +211,22 @@ proc flow::pex {} {
             if {abs($d) > $lim} { lappend note "$k off by $d (limit $lim)" }
             dict set fig $k [list $a $b $d $lim]
         }
-        dict set r $c pex [dict create status [expr {$note eq "" ? "PASS" : "FAIL"}] figures $fig note [join $note "; "]]
-        if {$note ne ""} { dict set r $c status FAIL }
+        dict set p $c [dict create status [expr {$note eq "" ? "PASS" : "FAIL"}] figures $fig note [join $note "; "] \
+            ext [flow::ext_figures $ex]]
+    }
+    set r [flow::extract $job [flow::cellnames]]
+    dict for {c x} $p {
+        dict set r $c pex $x
+        if {[dict get $x status] ne "PASS"} { dict set r $c status FAIL }
     }
     return $r
+}
+# What the report tells of an extraction: capacitances (F), labels, and the
+# lowest and highest wiring resistance at each npn13G2 terminal.
+proc flow::ext_figures {ex} {
+    set f [dict filter $ex key cap_* body_cap labels ports_added dummies devices]
+    dict set f r [pex::terminal_range [dict get $ex terminals]]
+    return $f
 }
 
 # ------------------------------------------------------------ planted faults
@@ -236,7 +247,7 @@ proc flow::gen_cmd {cell edit dir} {
 # ------------------------------------------------------------ report
 proc flow::fmt {v} { format %.4g $v }
 proc flow::report {} {
-    variable root; variable tol; variable bench; variable res
+    variable root; variable res
     set drc [flow::results $res drc]; set lvs [flow::results $res lvs]; set grd [flow::results $res guard]
     set pex [flow::results $res pex]; set flt [flow::results $res faults]
     set md "# Layout groundwork: test cells\n\n"
@@ -263,19 +274,7 @@ proc flow::report {} {
         append md "| $c | $p | $d | $l | $dev | $g | $e |\n"
     }
     append md "\nDevice counts are as the LVS deck extracts them (parallel devices combined, `m`).  Dummies are the npn13G2 with all terminals on one net, which the deck purges on the layout side only (kit_workarounds K11); the guard-ring rule counts every npn13G2 drawn against the schematic, dummies included.  DRC also counts the devices in the GDS (devices.py: npn13G2, rppd, MOS gate fingers, MIM) against the schematic and the rule categories the deck reported against the full deck's, so an empty or truncated layout cannot pass.  LVS: the deck compares MOS W and L but not the finger count; fingers.py reads the fingers of each layout MOS from the deck's cross-reference and the check holds them against the schematic's ng.  Magic extraction: every device terminal on a pin net, npn13G2 le/we right, the schematic's devices (MOS by total width: Magic writes one device per finger; a multi-emitter npn13G2 comes out as one device without Nx, which the PEX step adds, K15).  Taps are proven in the cells that use them: substrate rings (npn, hvnmos, pair), n-well ring (hvpmos), substrate strip (rppd).\n"
-    dict for {c v} $pex {
-        if {![dict exists $v pex]} continue
-        set x [dict get $v pex]
-        append md "\n## PEX of $c: Magic RC extraction versus schematic\n\n"
-        append md "Typical corner, VDD and temperature from corners::make, tail [flow::fmt [expr {[dict get $bench itail]*1e3}]] mA, input common mode VDD - [dict get $bench vcm_drop] V, each output loaded by the next identical stage (the schematic pair); gain at 1 MHz, bandwidth at -3 dB.  Result: [dict get $x status].\n\n"
-        append md "| quantity | schematic | layout (RC) | difference | tolerance |\n|---|---|---|---|---|\n"
-        foreach {k label unit scale rel} {voutp "V(OUTP)" V 1 0 voutn "V(OUTN)" V 1 0 vtail "V(TAIL)" V 1 0 ivcc "I(VCC)" mA 1e3 1 gain_db "differential gain" dB 1 0 bw "-3 dB bandwidth" GHz 1e-9 1} {
-            lassign [dict get $x figures $k] a b d lim
-            set dd [expr {$rel ? "[format %+.1f [expr {$d*100}]] %" : "[format %+.4g [expr {$d*$scale*($unit eq "V" ? 1e3 : 1)}]] [expr {$unit eq "V" ? "mV" : $unit}]"}]
-            set tl [expr {$rel ? "+-[format %g [expr {$lim*100}]] %" : "+-[format %g [expr {$lim*($unit eq "V" ? 1e3 : 1)}]] [expr {$unit eq "V" ? "mV" : $unit}]"}]
-            append md "| $label ($unit) | [flow::fmt [expr {$a*$scale}]] | [flow::fmt [expr {$b*$scale}]] | $dd | $tl |\n"
-        }
-    }
+    dict for {c v} $pex { if {[dict exists $v pex]} { append md [flow::report_pex $c [dict get $v pex]] } }
     append md "\n## Planted faults (each must fail its check)\n\n| fault | cell | check | must show | result |\n|---|---|---|---|---|\n"
     dict for {n v} $flt {
         set f [dict get $v found]
@@ -285,6 +284,32 @@ proc flow::report {} {
     append md "\n## Limits\n\n- amt::rppd draws 0 or 1 bend; more bends need the kit's reshaped legs (not done).\n- Magic extracts a bent rppd as one straight length (b = 0), about 8 % above the model's bent length: use straight loads where PEX matters.\n- Sizes are proven for the cells above; the generators take other sizes (npn Nx, pair units per side, MOS w/l/fingers, rppd w/l, MIM w/l) that are DRC-checked only when a cell of that size is added to cells.tcl.\n"
     flow::spit [file join $root blocks common doc layout_report.md] $md
     puts "report: blocks/common/doc/layout_report.md"
+}
+proc flow::report_pex {c x} {
+    variable bench
+    set md "\n## PEX of $c: RC extraction versus schematic\n\n"
+    if {[dict exists $x ext]} {
+        set e [dict get $x ext]
+        set ff {apply {{v} {format %.3g [expr {$v*1e15}]}}}
+        set r [join [lmap {k n} {c collector b base e emitter} {
+            if {![dict exists $e r $k]} continue
+            lassign [lmap v [lrange [dict get $e r $k] 0 1] {format %.3g $v}] lo hi
+            expr {$lo eq $hi ? "$n $lo" : "$n $lo-$hi"}
+        }] ", "]
+        append md "Extraction by blocks/common/layout/pex.tcl, the path of the blocks' post-layout sign-off: a flat copy of the cell with a node on every npn13G2 contact ([dict get $e labels] contacts labelled), each device on its own terminal nodes, so the wiring resistance reaches it (ohm from the terminals to their pins: $r); "
+        append md "the substrate capacitance set back to the extracted value (Magic's extresist and ext2spice write [{*}$ff [dict get $e cap_raw]] fF, counting it about twice: Magic 8.3, upstream issue 550; the extraction holds [{*}$ff [dict get $e cap_cut]] fF, the netlist [{*}$ff [dict get $e cap_net]] fF); "
+        append md "rppd at postsim=1 with the body capacitance Magic extracts ([{*}$ff [dict get $e body_cap]] fF) split onto the resistor terminals (the schematic runs the model's own, postsim=0).\n\n"
+    }
+    append md "Typical corner, VDD and temperature from corners::make, tail [flow::fmt [expr {[dict get $bench itail]*1e3}]] mA, input common mode VDD - [dict get $bench vcm_drop] V, each output loaded by the next identical stage (the schematic pair); gain at 1 MHz, bandwidth at -3 dB.  Result: [dict get $x status][expr {[dict get $x note] eq "" ? "" : " ([dict get $x note])"}].\n\n"
+    if {![dict size [dict get $x figures]]} { return $md }
+    append md "| quantity | schematic | layout (RC) | difference | tolerance |\n|---|---|---|---|---|\n"
+    foreach {k label unit scale rel} {voutp "V(OUTP)" V 1 0 voutn "V(OUTN)" V 1 0 vtail "V(TAIL)" V 1 0 ivcc "I(VCC)" mA 1e3 1 gain_db "differential gain" dB 1 0 bw "-3 dB bandwidth" GHz 1e-9 1} {
+        lassign [dict get $x figures $k] a b d lim
+        set dd [expr {$rel ? "[format %+.1f [expr {$d*100}]] %" : "[format %+.4g [expr {$d*$scale*($unit eq "V" ? 1e3 : 1)}]] [expr {$unit eq "V" ? "mV" : $unit}]"}]
+        set tl [expr {$rel ? "+-[format %g [expr {$lim*100}]] %" : "+-[format %g [expr {$lim*($unit eq "V" ? 1e3 : 1)}]] [expr {$unit eq "V" ? "mV" : $unit}]"}]
+        append md "| $label ($unit) | [flow::fmt [expr {$a*$scale}]] | [flow::fmt [expr {$b*$scale}]] | $dd | $tl |\n"
+    }
+    return $md
 }
 proc flow::param_text {c} {
     variable table

@@ -179,11 +179,10 @@ proc spx::report {} {
 proc spx::report_terminals {ex} {
     set tr [dict get $ex terminals]
     set md "## Wiring resistance at the npn13G2 terminals\n\n"
-    append md "Every contact of every npn13G2 (emitter window, base and collector bar contacts) is a node of the extracted RC network, and each device sits on its own terminal nodes (blocks/la/pex/extract.tcl explains how; Magic's extresist alone ties all three terminals to the root node of their nets).  "
+    append md "Every contact of every npn13G2 (emitter window, base and collector bar contacts) is a node of the extracted RC network, and each device sits on its own terminal nodes (blocks/common/layout/pex.tcl explains how; Magic's extresist alone ties all three terminals to the root node of their nets).  "
     append md "Below, the effective resistance of the wiring from each terminal node to the pin of its net, solved from the extracted resistors (substrate resistors included); on a net without a pin, to the net's root node, and for the root terminal itself to the nearest other terminal.  "
     append md "A terminal with several contacts (the two emitters of an Nx = 2 device, base or collector bars on both sides) is one node: its contacts are joined there, so the metal between them carries no resistance.  "
     append md "Dummies (all terminals on one net) are left out.  The flow fails if a terminal node has no resistor or zero resistance to its reference.\n\n"
-    foreach k {c b e} { set lo($k) 1e99; set hi($k) 0; set n($k) 0 }
     set rows ""
     foreach g [lsort -integer [dict keys $tr]] {
         set d [dict get $tr $g]
@@ -191,14 +190,17 @@ proc spx::report_terminals {ex} {
         set row "| zq[format %03d $g] | [dict get $nets c] / [dict get $nets b] / [dict get $nets e] |"
         foreach k {c b e} {
             lassign [dict get $d $k] node ref r note
-            set lo($k) [expr {min($lo($k), $r)}]; set hi($k) [expr {max($hi($k), $r)}]; incr n($k)
             append row " [format %.3g $r] ($ref) |"
         }
         append rows "$row\n"
     }
     append md "| terminal | devices | lowest (ohm) | highest (ohm) |\n|---|---|---|---|\n"
+    set range [pex::terminal_range $tr]
     foreach {k name} {c collector b base e emitter} {
-        if {$n($k)} { append md "| $name | $n($k) | [format %.3g $lo($k)] | [format %.3g $hi($k)] |\n" }
+        if {[dict exists $range $k]} {
+            lassign [dict get $range $k] lo hi n
+            append md "| $name | $n | [format %.3g $lo] | [format %.3g $hi] |\n"
+        }
     }
     append md "\n| device | nets c / b / e | collector R (ohm, to) | base R (ohm, to) | emitter R (ohm, to) |\n|---|---|---|---|---|\n$rows\n"
     return $md

@@ -47,9 +47,11 @@ LVS netlist before the deck reads it:
 
 | id | issue | fix |
 |---|---|---|
-| K12 | after `gds write` in a session, `extract` no longer finds the rppd device | extraction runs in a fresh session (`ext.tcl`) |
+| K12 | after `gds write` in a session, `extract` no longer finds the rppd device | each extraction step runs in a fresh session (`ext.tcl`, run by `pex.tcl`) |
 | K13 | the MASKHINTS_CONTBAR property (bar contacts) is saved to .mag without its value | GDS is always written in the session that draws (`gen.tcl`); planted faults are redrawn, not loaded |
 | K14 | a via area smaller than 0.20 um gives no cut, only a feedback entry | `amt::via` draws 0.20 um areas; `gen.tcl` fails on any feedback entry |
-| K15 | a multi-emitter npn13G2 is extracted as one device without Nx | the PEX step adds `Nx` from the generator parameter |
-| K16 | each rppd body comes out as a floating node with capacitance to its surroundings, which the rppd model already includes; the floating node makes the DC matrix singular | those capacitors are dropped from the PEX netlist |
-| K17 | Magic counts the head contact resistance (about 1.3 ohm a head at w = 2 um) that the rppd model's end resistance already includes, and extracts a bent rppd as a straight length about 8 % above the model's | left as is (about 1 % on a 250 ohm load, inside the PEX tolerance); use straight loads where PEX matters |
+| K15 | a multi-emitter npn13G2 is extracted as one device without Nx | `pex.tcl` counts the emitter windows of each base region and writes `Nx` |
+| K16 | each rppd body comes out as a node of its own, tied to nothing but capacitors (its capacitance to its surroundings); the floating node makes the DC matrix singular | `pex.tcl` splits each such capacitor half and half onto the resistor's two terminals and runs the rppd at postsim=1, which takes the body capacitance out of the model |
+| K17 | Magic counts the head contact resistance (about 1.3 ohm a head at w = 2 um), which the rppd model's end resistance also holds, and extracts a bent rppd as a straight length about 8 % above the model's | at postsim=1 the model leaves out its contact part (4.5 ohm um / w a head), so Magic's figure stands in its place; use straight loads where PEX matters |
+| K18 | extresist finds no npn13G2 terminal (the contacts lie on other planes than the base layer): it ties base, emitter and collector to the root node of their nets with no wiring resistance, and builds no network on a net without a port; at the 45-degree corners of the base it reports "Bad Device Location" | `pex.tcl` works on a flat copy: base corners cut square (capacitance change reported), a label on every npn13G2 contact, a port on each pin-less net, and in the `.res.ext` each device set on its own terminal nodes; a terminal without wiring resistance fails the extraction |
+| K19 | extresist and ext2spice count the substrate capacitance of a net with a resistor network about twice (Magic 8.3, upstream issue 550: 28.4 against 16.1 fF on the pair test cell) | `pex.tcl` gives each such net its extracted substrate capacitance, shared over the network's nodes, keeps the coupling capacitances, and checks the netlist's total against the extraction |
