@@ -19,11 +19,6 @@ namespace eval flow {
 
 # ------------------------------------------------------------ utilities
 proc flow::cellnames {} { variable table; set l {}; foreach {n k p} $table { lappend l $n }; return $l }
-proc flow::param {cell key} {
-    variable table
-    foreach {n k p} $table { if {$n eq $cell} { return [dict get $p $key] } }
-    error "flow: unknown cell $cell"
-}
 proc flow::kind {cell} { variable table; foreach {n k p} $table { if {$n eq $cell} { return $k } } }
 
 # ------------------------------------------------------------ gen
