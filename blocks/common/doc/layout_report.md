@@ -19,18 +19,20 @@ Kit ihp-sg13g2; KLayout DRC full deck (density off: the cells are not finished t
 
 Device counts are as the LVS deck extracts them (parallel devices combined, `m`).  Dummies are the npn13G2 with all terminals on one net, which the deck purges on the layout side only (kit_workarounds K11); the guard-ring rule counts every npn13G2 drawn against the schematic, dummies included.  DRC also counts the devices in the GDS (devices.py: npn13G2, rppd, MOS gate fingers, MIM) against the schematic and the rule categories the deck reported against the full deck's, so an empty or truncated layout cannot pass.  LVS: the deck compares MOS W and L but not the finger count; fingers.py reads the fingers of each layout MOS from the deck's cross-reference and the check holds them against the schematic's ng.  Magic extraction: every device terminal on a pin net, npn13G2 le/we right, the schematic's devices (MOS by total width: Magic writes one device per finger; a multi-emitter npn13G2 comes out as one device without Nx, which the PEX step adds, K15).  Taps are proven in the cells that use them: substrate rings (npn, hvnmos, pair), n-well ring (hvpmos), substrate strip (rppd).
 
-## PEX of pair_nx1_u2: Magic RC extraction versus schematic
+## PEX of pair_nx1_u2: RC extraction versus schematic
+
+Extraction by blocks/common/layout/pex.tcl, the path of the blocks' post-layout sign-off: a flat copy of the cell with a node on every npn13G2 contact (18 contacts labelled), each device on its own terminal nodes, so the wiring resistance reaches it (ohm from the terminals to their pins: collector 5-7.94, base 7.13-11.8, emitter 1.18); the substrate capacitance set back to the extracted value (Magic's extresist and ext2spice write 28.4 fF, counting it about twice: Magic 8.3, upstream issue 550; the extraction holds 16.1 fF, the netlist 16.1 fF); rppd at postsim=1 with the body capacitance Magic extracts (1.18 fF) split onto the resistor terminals (the schematic runs the model's own, postsim=0).
 
 Typical corner, VDD and temperature from corners::make, tail 1 mA, input common mode VDD - 0.125 V, each output loaded by the next identical stage (the schematic pair); gain at 1 MHz, bandwidth at -3 dB.  Result: PASS.
 
 | quantity | schematic | layout (RC) | difference | tolerance |
 |---|---|---|---|---|
-| V(OUTP) (V) | 1.376 | 1.372 | -3.69 mV | +-5 mV |
-| V(OUTN) (V) | 1.376 | 1.372 | -3.66 mV | +-5 mV |
-| V(TAIL) (V) | 0.5561 | 0.556 | -0.01 mV | +-5 mV |
+| V(OUTP) (V) | 1.376 | 1.374 | -1.44 mV | +-5 mV |
+| V(OUTN) (V) | 1.376 | 1.374 | -1.4 mV | +-5 mV |
+| V(TAIL) (V) | 0.5561 | 0.5557 | -0.307 mV | +-5 mV |
 | I(VCC) (mA) | 1 | 1 | +0.0 % | +-1 % |
-| differential gain (dB) | 10.25 | 10.51 | +0.2565 dB | +-0.3 dB |
-| -3 dB bandwidth (GHz) | 19.16 | 16.13 | -15.8 % | +-20 % |
+| differential gain (dB) | 10.25 | 10.29 | +0.0341 dB | +-0.3 dB |
+| -3 dB bandwidth (GHz) | 19.16 | 16.91 | -11.8 % | +-20 % |
 
 ## Planted faults (each must fail its check)
 

@@ -54,7 +54,7 @@ Bench: the transistor-level la_bias cell (the amplifier's own) feeds ib_s1..ib_s
 
 ## Wiring resistance at the npn13G2 terminals
 
-Every contact of every npn13G2 (emitter window, base and collector bar contacts) is a node of the extracted RC network, and each device sits on its own terminal nodes (blocks/la/pex/extract.tcl explains how; Magic's extresist alone ties all three terminals to the root node of their nets).  Below, the effective resistance of the wiring from each terminal node to the pin of its net, solved from the extracted resistors (substrate resistors included); on a net without a pin, to the net's root node, and for the root terminal itself to the nearest other terminal.  A terminal with several contacts (the two emitters of an Nx = 2 device, base or collector bars on both sides) is one node: its contacts are joined there, so the metal between them carries no resistance.  Dummies (all terminals on one net) are left out.  The flow fails if a terminal node has no resistor or zero resistance to its reference.
+Every contact of every npn13G2 (emitter window, base and collector bar contacts) is a node of the extracted RC network, and each device sits on its own terminal nodes (blocks/common/layout/pex.tcl explains how; Magic's extresist alone ties all three terminals to the root node of their nets).  Below, the effective resistance of the wiring from each terminal node to the pin of its net, solved from the extracted resistors (substrate resistors included); on a net without a pin, to the net's root node, and for the root terminal itself to the nearest other terminal.  A terminal with several contacts (the two emitters of an Nx = 2 device, base or collector bars on both sides) is one node: its contacts are joined there, so the metal between them carries no resistance.  Dummies (all terminals on one net) are left out.  The flow fails if a terminal node has no resistor or zero resistance to its reference.
 
 | terminal | devices | lowest (ohm) | highest (ohm) |
 |---|---|---|---|
@@ -96,7 +96,7 @@ Every contact of every npn13G2 (emitter window, base and collector bar contacts)
 
 ## Extraction
 
-Magic 8.3.629 with the kit's tech files patched at run time (blocks/common/layout/techpatch.tcl, kit_workarounds.md), flat copy of the layout, `extract all`, `extresist all` (tolerance 10), ext2spice with every R and C kept (no threshold); 4.179 s.  Result: build/la/pex/la_slice_rc.spice, subcircuit la_slice with the schematic's pins in the schematic's order.
+Magic 8.3.629 with the kit's tech files patched at run time (blocks/common/layout/techpatch.tcl, kit_workarounds.md), flat copy of the layout, `extract all`, `extresist all` (tolerance 10), ext2spice with every R and C kept (no threshold); 4.454 s.  Result: build/la/pex/la_slice_rc.spice, subcircuit la_slice with the schematic's pins in the schematic's order.
 
 - npn13G2: 37 extracted, 8 of them dummies; active devices by Nx: extracted {Nx=1 19 Nx=2 10}, schematic {Nx=1 19 Nx=2 10}.
 - rppd: extracted {{w=10u l=0.5u} 2 {w=1u l=11.27u} 2 {w=2u l=0.885u} 4 {w=4u l=0.885u} 4}, schematic {{w=10u l=0.5u} 2 {w=1u l=11.27u} 2 {w=2u l=0.885u} 4 {w=4u l=0.885u} 4}.
@@ -132,4 +132,4 @@ The extracted slice misses the budget at every ci corner, so no capacitance on i
 | fault | 3.73 | 14.901 | flagged (UNMET) | be flagged |
 | inside | 2.038 | 15.049 | not flagged | not be flagged |
 
-Fault run: 18.3 s.
+Fault run: 21.4 s.
