@@ -34,6 +34,6 @@ layout-report:  ## write blocks/common/doc/layout_report.md from the last result
 layout-test:  ## all layout checks, then the report; fails if any check fails
 	$(LAYOUT_LOCK) sh -c 'rc=0; $(LAYOUT_TCL) gen || exit 1; \
 	  for c in drc lvs guard pex faults; do $(LAYOUT_TCL) $$c || rc=1; done; \
-	  $(LAYOUT_TCL) report; exit $$rc'
+	  $(LAYOUT_TCL) report || rc=1; exit $$rc'
 
 TEST_TARGETS += layout-test
