@@ -146,9 +146,15 @@ proc bench::param_conds {p} {
 #   -dut FILE   use this DUT netlist (a fault copy) instead of the schematic
 #   -out NAME   results file name (default: the parameter name)
 #   -tag TAG    run folder tag
+#   -conds D    parameter conditions (name value ...) set over the datasheet's
+#               (they enter the label like the datasheet's own)
+#   -partial 1  a run that fails (after its retries) does not stop the others:
+#               it is written to the results file as an ERROR line with its
+#               label (the checker fails on it; a Monte Carlo reader counts
+#               that seed as failed)
 # Returns the list of {row value label} it wrote.
 proc bench::run {block param corners args} {
-    set opt [dict merge [list -dut "" -out "" -tag "" -retry "" -resdir [file join $::amtrell::root build results]] $args]
+    set opt [dict merge [list -dut "" -out "" -tag "" -retry "" -conds {} -partial 0 -resdir [file join $::amtrell::root build results]] $args]
     set resdir [dict get $opt -resdir]
     set ds [bench::datasheet $block]
     if {![dict exists $ds parameters $param]} { error "bench: [bench::cell $block].yaml has no parameter $param" }
@@ -172,6 +178,7 @@ proc bench::run {block param corners args} {
     set seen {}
     foreach c $corners {
         foreach pc [bench::param_conds $p] {
+            set pc [dict merge $pc [dict get $opt -conds]]
             if {[dict exists $pc vdd]} { set c [dict replace $c vdd [dict get $pc vdd]] }
             set key [list $c $pc]
             if {$key in $seen} continue
@@ -188,13 +195,26 @@ proc bench::run {block param corners args} {
             incr n
         }
     }
+    set failed {}
     if {[catch {ngspice::run_many $decks} err]} {
-        if {[dict get $opt -retry] eq ""} { error $err }
-        bench::retry $err [dict get $opt -retry] [file join $resdir $out.retries]
+        if {[dict get $opt -partial]} {
+            set failed [bench::retry_each $err [dict get $opt -retry] [file join $resdir $out.retries]]
+        } elseif {[dict get $opt -retry] eq ""} {
+            error $err
+        } else {
+            bench::retry $err [dict get $opt -retry] [file join $resdir $out.retries]
+        }
     }
     set rows {}
+    set errs {}
     set spec_ids [spec::ids]
     foreach d $datas lab $labels deck $decks {
+        if {[dict exists $failed $deck]} {
+            lappend errs "ERROR $lab: [dict get $failed $deck]"
+            set datas [lsearch -all -inline -not -exact $datas $d]
+            set labels [lsearch -all -inline -not -exact $labels $lab]
+            continue
+        }
         if {![file exists $d]} { error "bench: $deck wrote no result file [file tail $d]" }
         set fh [open $d]; set lines [split [string trim [read $fh]] \n]; close $fh
         foreach line $lines {
@@ -215,6 +235,7 @@ proc bench::run {block param corners args} {
     set fh [open $rf w]
     puts $fh "# $block $param ([llength $decks] runs)"
     foreach r $rows { puts $fh [join $r " "] }
+    foreach e $errs { puts $fh $e }
     close $fh
     return $rows
 }
@@ -259,6 +280,27 @@ proc bench::retry {err variants retrylog} {
     file mkdir [file dirname $retrylog]
     set fh [open $retrylog w]; puts $fh [join $log \n]; close $fh
     if {[dict size $failed]} { error "bench: no retry variant converged:\n[join [dict keys $failed] \n]\n$err" }
+}
+
+# -partial: each failed deck of ERR on its own through the retry variants;
+# returns a dict deck -> error line of those that no variant solved (and
+# those that failed on anything but convergence).
+proc bench::retry_each {err variants retrylog} {
+    set failed {}
+    set log {}
+    foreach line [split $err \n] {
+        if {![regexp {^(\S+\.spice): (.*)$} $line -> deck msg] || [dict exists $failed $deck]} continue
+        if {[llength $variants] && ![catch {bench::retry $line $variants $retrylog.one}]} {
+            set fh [open $retrylog.one]; lappend log [string trim [read $fh]]; close $fh
+            continue
+        }
+        dict set failed $deck [string trim $msg]
+    }
+    file delete -force $retrylog.one
+    foreach deck [dict keys $failed] { lappend log "$deck: [dict get $failed $deck]; no variant converged: recorded as ERROR" }
+    file mkdir [file dirname $retrylog]
+    set fh [open $retrylog w]; puts $fh [join $log \n]; close $fh
+    return $failed
 }
 
 # Variables that are not rows of the specification table are a sub-block's

@@ -69,9 +69,17 @@ proc corners::expand {partials} {
     return $out
 }
 
+# A Monte Carlo run count: a number, or the name of a spec param that holds
+# it (mc_ci, mc_full), so that a count is typed once, in the spec.
+proc corners::mc_count {n} {
+    if {[string is integer -strict $n]} { return $n }
+    return [spec::param $n]
+}
+
 # The corners of a list with mismatch Monte Carlo, seeds 1..n (fixed seeds:
-# the template does setseed CACE{iterations}; reset).
+# the template does setseed CACE{iterations}; reset); n as in mc_count.
 proc corners::with_mc {cs n} {
+    set n [corners::mc_count $n]
     set out {}
     foreach c $cs {
         for {set s 1} {$s <= $n} {incr s} { lappend out [dict replace $c mc mismatch seed $s] }
