@@ -3,8 +3,10 @@
 # build/la/faults; each must make its check FAIL, or this script fails.
 #  A: one fine-bank unit cell drawn at double width (npn Nx 2, rppd w x2)
 #     in bit 1: the bit weighs 3 units, code 3 equals code 4 -> mono_fine
-#  B: stage 5's tail undersized (one 0.5 mA unit instead of three): the gain
-#     at 1.35 V must fall under 50 dB at the CI corners -> gain
+#  B: the tails of stages 5 and 6 undersized (one 0.5 mA unit instead of
+#     three each): the passband gain at 1.35 V must fall under 50 dB at the
+#     CI corners -> gain (stage 5 alone leaves 51.8 dB at the lowest-gain
+#     corner)
 package require amtrell
 # arguments: which faults (fine, tail); default both
 set which [expr {[llength $argv] ? $argv : {fine tail}}]
@@ -46,16 +48,16 @@ expect_fail "fine unit at double width" mono_fine [list [file join $dir fault_fi
 
 }
 if {"tail" in $which} {
-# ---- B: stage 5 tail undersized ----
+# ---- B: stage 5 and 6 tails undersized ----
 lassign [subckt $net la_gsl] a b
 set sub [string range $net $a $b]
 set sub [string map {".subckt la_gsl " ".subckt la_gsl_fault "} $sub]
 set n0 [regsub {\nXQT\[2\] [^\n]*} $sub "" sub]
 set n1 [regsub {\nXQT\[1\] [^\n]*} $sub "" sub]
-set n2 [regsub {(\nXS5 [^\n]*) la_gsl\n} $net "\\1 la_gsl_fault\n" net2]
-if {$n0 != 1 || $n1 != 1 || $n2 != 1} { error "faults: stage 5 tail not found in the netlist" }
+set n2 [regsub -all {(\nXS[56] [^\n]*) la_gsl(?=\n)} $net "\\1 la_gsl_fault" net2]
+if {$n0 != 1 || $n1 != 1 || $n2 != 2} { error "faults: stage 5 and 6 tails not found in the netlist" }
 set fb [write $dir fault_tail "$net2\n$sub\n"]
 bench::run la la_ac [spec::corner_set ci] -dut $fb -out fault_tail -resdir $dir -retry $::retry_variants
-expect_fail "stage 5 tail undersized" gain [list [file join $dir fault_tail.res]]
+expect_fail "stage 5 and 6 tails undersized" gain [list [file join $dir fault_tail.res]]
 }
 puts "faults: planted LA faults caught: $which"

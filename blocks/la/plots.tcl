@@ -17,14 +17,21 @@ proc cols {f} {
     return [list $x $y]
 }
 
-# Bode: |H| of the typical AC run at 1.35 V (wrdata bode.txt g)
+# Bode: |H| of the typical AC run at 1.35 V (wrdata bode.txt g, from
+# 100 MHz: below it the AC of the self-heating model is not the amplifier's
+# gain); dashed: the gain limit and 3 dB under the passband gain (min of
+# |H| over 100 MHz - 1 GHz), where the bandwidth is read
 set f [file join $B la_ac run_0 bode.txt]
 if {[file exists $f]} {
     lassign [cols $f] x y
-    set xs {}; set ys {}
-    foreach a $x b $y { if {$a >= 1e6} { lappend xs $a; lappend ys $b } }
-    plot::xy [file join $P bode_typ.svg] "Differential gain, typical, VDD 1.35 V, 30 fF per output" \
-        "frequency (Hz)" "gain (dB)" [list [list "|vout/vin|" $xs $ys]] -logx 1 -limits [list [spec::limit gain min]]
+    set xs {}; set ys {}; set gp ""
+    foreach a $x b $y {
+        if {$a < 1e8} continue
+        lappend xs $a; lappend ys $b
+        if {$a <= 1.0001e9 && ($gp eq "" || $b < $gp)} { set gp $b }
+    }
+    plot::xy [file join $P bode_typ.svg] "Differential gain, typical, VDD 1.35 V, 30 fF per output; passband [format %.1f $gp] dB" \
+        "frequency (Hz)" "gain (dB)" [list [list "|vout/vin|" $xs $ys]] -logx 1 -limits [list [spec::limit gain min] [expr {$gp - 3}]]
 }
 
 # Eyes: every UI of the analysed window folded onto two UI

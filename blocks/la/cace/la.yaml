@@ -50,11 +50,11 @@ default_conditions:
 
 parameters:
   la_ac:
-    display: Gain and bandwidth at 1.35 V
+    display: Passband gain and bandwidth at 1.35 V
     spec:
-      gain: {display: Gain, unit: dB, minimum: {value: 50}}
-      bw: {display: Bandwidth, unit: GHz, minimum: {value: 7.0}}
-      peak: {display: Peaking, unit: dB, maximum: {value: any}}
+      gain: {display: Passband gain (min of |H| over 100 MHz - 1 GHz), unit: dB, minimum: {value: 50}}
+      bw: {display: Bandwidth (highest -3 dB point under the passband gain), unit: GHz, minimum: {value: 7.0}}
+      peak: {display: Peaking (max of |H| above 1 GHz over the passband gain), unit: dB, maximum: {value: any}}
       vout_dc: {display: Output DC left by the loop, unit: V, maximum: {value: any}}
     tool:
       ngspice:
@@ -66,9 +66,9 @@ parameters:
       vdd: {enumerate: [1.35]}
 
   la_ac_vdd:
-    display: Gain and bandwidth at 1.5 and 1.65 V (datasheet)
+    display: Passband gain and bandwidth at 1.5 and 1.65 V (datasheet; definitions as la_ac)
     spec:
-      gain_v: {display: Gain, unit: dB, minimum: {value: any}}
+      gain_v: {display: Passband gain, unit: dB, minimum: {value: any}}
       bw_v: {display: Bandwidth, unit: GHz, minimum: {value: any}}
       peak_v: {display: Peaking, unit: dB, maximum: {value: any}}
     tool:
@@ -79,6 +79,24 @@ parameters:
         variables: [gain_v, bw_v, peak_v]
     conditions:
       vdd: {enumerate: [1.5, 1.65]}
+
+  la_ac_tran:
+    display: AC gain against a small-signal transient at 300 MHz, 1.35 V (cross-check of the passband)
+    spec:
+      g_ac: {display: AC gain at freq, unit: dB, minimum: {value: any}}
+      g_tran: {display: Transient gain at freq (fundamental of the output over the input), unit: dB, minimum: {value: any}}
+      xdiff: {display: "|AC - transient|", unit: dB, maximum: {value: 1.0}}
+      vout_pp: {display: Output peak-to-peak (linear range check), unit: mV, maximum: {value: any}}
+    tool:
+      ngspice:
+        template: la_ac_tran.sch
+        format: ascii
+        suffix: .data
+        variables: [g_ac, g_tran, xdiff, vout_pp]
+    conditions:
+      vdd: {enumerate: [1.35]}
+      freq: {display: Frequency, unit: Hz, enumerate: [300e6]}
+      vsig: {display: Input amplitude (differential), unit: V, enumerate: [10e-6]}
 
   la_current:
     display: Supply current
@@ -206,13 +224,16 @@ parameters:
       vin: {display: Input, unit: Vpp-diff, enumerate: [0.5]}
 
   la_bo:
-    display: Gain versus supply (brown-out reference for the supervisor)
+    display: Operating points as the supply falls from 1.35 V (for the gain-fail supply, blocks/la/gainfail.tcl)
     spec:
-      gain_bo: {display: Gain, unit: dB, minimum: {value: any}}
-      bw_bo: {display: Bandwidth, unit: GHz, minimum: {value: any}}
+      dc_points: {display: Supply points swept, unit: "-", minimum: {value: any}}
     tool:
       ngspice:
-        template: la_ac.sch
+        template: la_bo.sch
         format: ascii
         suffix: .data
-        variables: [gain_bo, bw_bo, null]
+        variables: [dc_points]
+    conditions:
+      vdd: {enumerate: [1.35]}
+      vdd_step: {display: Supply step, unit: V, typical: 0.02}
+      vdd_stop: {display: Lowest supply, unit: V, typical: 1.0}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {la_ac: differential small-signal gain and -3 dB bandwidth into 20 fF + 10 fF per side. Gain is the minimum of |H| over 10 MHz - 1 GHz (self-heating lowers the gain below 30 MHz); bandwidth is where |H| falls 3 dB under it; peaking is the maximum above 1 GHz over |H(1 GHz)|. Loop on (it holds the balanced point); 50 ohm source per side; the operating point starts from a power-up transient.} -600 -700 0 0 0.3 0.3 {}
+T {la_ac: differential small-signal gain and -3 dB bandwidth into 20 fF + 10 fF per side. Gain (the passband gain) is the minimum of |H| over 100 MHz - 1 GHz: below 100 MHz the AC analysis of the self-heating npn13G2 model disagrees with the DC transfer slope and with a small-signal transient (the la_ac_tran bench checks the AC against a transient in this band); bandwidth is the highest frequency where |H| falls 3 dB under the passband gain; peaking is the maximum of |H| above 1 GHz over the passband gain. Loop on (it holds the balanced point); 50 ohm source per side.} -600 -700 0 0 0.3 0.3 {}
 C {la.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 90.0 -120.0 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 90.0 -100.0 0 0 {name=l2 lab=outn}
@@ -51,6 +51,7 @@ C {devices/code_shown.sym} -600 200 0 0 {name=SIM only_toplevel=false value=".li
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
 .option klu reltol=1e-4 itl1=1000 itl2=500 itl6=1000
+.option keepopinfo
 Bc0 c0 0 V=v(vdd)*(floor((v(code_coarse)+0.5)/1)-2*floor((v(code_coarse)+0.5)/2))
 Bc1 c1 0 V=v(vdd)*(floor((v(code_coarse)+0.5)/2)-2*floor((v(code_coarse)+0.5)/4))
 Bm0 m0 0 V=v(vdd)*(floor((v(code_middle)+0.5)/1)-2*floor((v(code_middle)+0.5)/2))
@@ -79,21 +80,25 @@ setseed CACE\{iterations\}
 reset
 * Loop on, as in the wireline mode: it holds the chain near its balanced
 * point whatever the (mismatch) offset, and acts below 1 MHz only (la_loop),
-* under the 10 MHz start of the gain figure.  Its finite DC gain (about 50)
-* leaves the output at vout_dc, which the gain here includes: conservative.
-op
-let vout_dc = v(outp)-v(outn)
+* far under the 100 MHz start of the passband.  Its finite DC gain (about
+* 50) leaves the output at vout_dc, which the gain here includes.
+* the same definitions as la_slice_ac: passband gain = min |H| over
+* 100 MHz - 1 GHz, bandwidth = the last fall through 3 dB under it; the
+* output DC and the supply current (a fifth column, read by gainfail.tcl)
+* from the AC analysis's own operating point (keepopinfo: op1)
+ac dec CACE\{points_per_decade=50\} 100e6 100e9
+let vout_dc = op1.v(outp)-op1.v(outn)
 set vo_s = \"$&vout_dc\"
-ac dec 20 1e6 100e9
+let ivdd = -1*op1.i(vvdd)
+set ivdd_s = \"$&ivdd\"
 let g = db(v(outp)-v(outn))
-meas ac gmin min g from=10e6 to=1e9
-meas ac g1g find g at=1e9
+meas ac gmin min g from=100e6 to=1e9
 meas ac gmx max g from=1e9 to=100e9
 let lim = gmin-3
 meas ac bw when g=lim fall=last
 let bwg = bw/1e9
-let pk = gmx-g1g
+let pk = gmx-gmin
 wrdata CACE\{simpath\}/bode.txt g
-echo $&gmin $&bwg $&pk $vo_s > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+echo $&gmin $&bwg $&pk $vo_s $ivdd_s > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
