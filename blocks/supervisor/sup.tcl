@@ -6,7 +6,8 @@
 #       plus this block's measured extremes (below).
 # mc  : only the slow ramp, N fixed-seed mismatch runs at typical (trips and
 #       hysteresis), to build/results/sup_ramp_mc.res (the yield reads it).
-#       -mc N with typ or ci adds the same run.
+#       -mc N with typ or ci adds the same run; N a number or a spec
+#       param (-mc mc_ci: the spec's CI count, the LA's gain MC uses it too).
 # full: sup_ramp over the spec's full_mos set; sup_power over full_mos with
 #       hbt typ (the HBT corner moves only the trip, which sup_ramp covers);
 #       sup_dip and sup_glitch over mos x temperature x vdd.
@@ -82,7 +83,7 @@ switch $set {
     }
     default { puts stderr "usage: sup.tcl typ|ci|full|mc ?-mc N? ?-dut NETLIST? ?-tag T?"; exit 2 }
 }
-if {[dict get $opt -mc] > 0} {
+if {[corners::mc_count [dict get $opt -mc]] > 0} {
     lappend runs [list sup_ramp [corners::with_mc [spec::corner_set typ] [dict get $opt -mc]] mc]
 }
 foreach r $runs {
