@@ -102,7 +102,7 @@ rows:
     brief: ">= 50 dB at 1.35 V"
     limit: {min: 50}
     unit: dB
-    conditions: "VDD 1.35 V, corners, -40/27/125 C, MC; minimum of |H| over 10 MHz - 1 GHz (self-heating lowers the gain below 30 MHz: milestone1.md section 1)"
+    conditions: "VDD 1.35 V, corners, -40/27/125 C, MC; passband gain: minimum of |H| over 100 MHz - 1 GHz (below 100 MHz the AC analysis of the self-heating npn13G2 model disagrees with the DC slope and a transient: milestone1.md section 1); checked in CI against a 10 uV small-signal transient at 300 MHz, typical and lowest-gain ci corner, within 1 dB (la_ac_tran)"
     bench: la_ac
 
   - id: bw
@@ -111,7 +111,7 @@ rows:
     brief: ">= 7 GHz at 1.35 V"
     limit: {min: 7.0}
     unit: GHz
-    conditions: "VDD 1.35 V, corners, -40/27/125 C; 3 dB under the gain figure, 20 fF + 10 fF per output side"
+    conditions: "VDD 1.35 V, corners, -40/27/125 C; the highest frequency where |H| falls 3 dB under the passband gain (gain row: min of |H| over 100 MHz - 1 GHz, transient-checked), 20 fF + 10 fF per output side"
     bench: la_ac
 
   - id: step_coarse
