@@ -45,9 +45,9 @@ libvvp); the co-simulation uses Verilator through d_cosim and Icarus stand-alone
 | milestone 1 | table fixed, `doc/milestone1.md` generated | spec lint, checker failure cases, analysis short form |
 | layout library | device cells and the common-centroid pair DRC/LVS clean | DRC, LVS, guard ring, MOS fingers, PEX of the pair, planted faults (`layout-test`) |
 | la slice | stages 1-2 with one middle-bank unit, stage 3 as load: layout DRC (with antenna rules), LVS and guard-ring clean; extracted | `la-slice-signoff` (eleven planted faults), `la-slice-pex`, `la-slice-pex-fault`; report `blocks/la/doc/slice_signoff.md` |
-| supervisor | trips, hysteresis, reset timing, current pass at ci corners + extremes and 20-seed MC | `sup-test`; the joint yield runs **standalone** (LA gain not yet checked per seed, see below) |
+| supervisor | trips, hysteresis, reset timing, current pass at ci corners + extremes and the spec's mc_ci-seed MC | `sup-test`; the joint yield per seed with the LA's own gain MC (same seeds) and its gain-fail supply |
 | ctrl | RTL, Icarus cases, Python reference, fault | `ctrl-test`; `cosim-short` + `cosim-fault` |
-| la | **not signed off** | `la-ci`: gain, bandwidth, loop cutoff at the ci corners; planted tail fault |
+| la | **not signed off** | `la-ci`: passband gain, bandwidth, loop cutoff at the ci corners; AC against a 300 MHz transient; gain MC at 1.35 V (mc_ci seeds, all converge); gain-fail supply; planted tail fault |
 
 `make test` prints each target's time at its end (`build/test_times.txt`).
 A fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME) runs it
@@ -110,8 +110,14 @@ extraction quirks). In simulation:
   `ngspice::rundir` copies it.
 - The HBT mismatch model varies the emitter area by 10 % per instance whatever
   Nx or m: matched devices and bank bits are built of separate unit instances.
-- npn13G2 has self-heating on: the gain below about 30 MHz is lower than the
-  mid-band gain; gain figures are the minimum over 10 MHz - 1 GHz.
+- npn13G2 has self-heating on: below about 100 MHz the AC analysis of a
+  chain shows a gain dip (about 3 dB at 10 MHz) that the DC slope and a
+  small-signal transient do not: gain figures are the passband gain, the
+  minimum of |H| over 100 MHz - 1 GHz, bandwidths 3 dB under it; `la-ci`
+  holds the AC against a transient at 300 MHz (and fails a 10 MHz control).
+- A fresh operating point of the whole LA at low supply lands on another
+  solution (typical) or on none (-40 C): the gain-fail supply follows a DC
+  sweep down from 1.35 V and starts la_ac from its node voltages there.
 - With mismatch, the LA's closed offset loop makes the operating point hard:
   the LA templates use `.option noopiter` (straight to gmin stepping) and
   `blocks/la/retry.tcl` reruns a deck that stops on "timestep too small"
