@@ -14,7 +14,7 @@ proc brownout::run {short resvar} {
     foreach c $cs { foreach v $vdds { lappend decks [chain::deck brownout bo_[corners::tag $c]_$v [dict replace $c vdd $v] $n $iu] } }
     set out [ngspice::run_many $decks]
     set gl 50.0
-    set md "## 8. Brown-out window\n\nGain (min over 10 MHz-1 GHz) and bandwidth versus VDD at typical and at the two extreme corners of section 3:\n\n| VDD (V) |"
+    set md "## 8. Brown-out window\n\nPassband gain (min of |H| over 100 MHz - 1 GHz) and bandwidth (3 dB under it) versus VDD at typical and at the two extreme corners of section 3:\n\n| VDD (V) |"
     foreach c $cs { append md " [join [lrange [split [corners::label $c] /] 0 end-2] /] [dict get $c temp] C: gain / BW |" }
     append md "\n|---|[string repeat ---| [llength $cs]]\n"
     set vfail 0

@@ -38,7 +38,10 @@ proc chain::netlist {n iu} {
     return $t
 }
 
-# AC and op of one corner: gain (min 10 MHz..1 GHz), bandwidth, peaking,
+# AC and op of one corner: passband gain (min of |H| over 100 MHz - 1 GHz,
+# the la_ac definition: below 100 MHz the AC of the self-heating npn13G2
+# disagrees with DC and transient), bandwidth (the last fall through 3 dB
+# under it), peaking (max |H| above 1 GHz over the passband gain),
 # DC gains to the bank nodes, supply current, every VCE.
 proc chain::deck {sub name c n iu} {
     variable devs
@@ -57,7 +60,7 @@ proc chain::deck {sub name c n iu} {
     }
     append t "ac dec 20 1e3 200e9\n"
     append t "let g = db(v(o${n}p)-v(o${n}n))\n"
-    append t "meas ac gmin min g from=1e7 to=1e9\nmeas ac gmax max g from=1e7 to=200e9\nlet lim = gmin-3\nmeas ac bw when g=lim fall=last\n"
+    append t "meas ac gmin min g from=1e8 to=1e9\nmeas ac gmax max g from=1e9 to=200e9\nlet lim = gmin-3\nmeas ac bw when g=lim fall=last\n"
     append t "let pk = gmax-gmin\necho \"RESULT gain \$&gmin\"\necho \"RESULT bw \$&bw\"\necho \"RESULT peak \$&pk\"\n"
     foreach {b d} [sizing::get banks] {
         set k [dict get $d node]

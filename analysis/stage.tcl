@@ -22,7 +22,7 @@ proc stage::chain_deck {name c I sw} {
     }
     append txt ".control\nac dec 20 1e6 200e9\n"
     append txt "let g = db((v(i3p)-v(i3n))/(v(i2p)-v(i2n)))\n"
-    append txt "meas ac gmin min g from=1e7 to=1e9\nlet lim = gmin-3\nmeas ac bw when g=lim fall=last\n"
+    append txt "meas ac gmin min g from=1e8 to=1e9\nlet lim = gmin-3\nmeas ac bw when g=lim fall=last\n"
     append txt "echo \"RESULT gain \$&gmin\"\necho \"RESULT bw \$&bw\"\n"
     append txt "op\nlet vce = v(i3n)-v(s3e)\nlet ve = v(s3e)\necho \"RESULT vce \$&vce\"\necho \"RESULT ve \$&ve\"\nquit\n.endc\n"
     return [model::deck stage $name $txt]
@@ -59,7 +59,7 @@ proc stage::run {short resvar} {
     foreach re $degens { lappend decks [stage::ta0_deck ta0_$re $c $re] }
     set out [ngspice::run_many $decks]
     set md "## 2. One gain stage\n\n"
-    append md "Typical corner, 27 C, VDD = 1.5 V, npn13G2 Nx=1 pair, rppd loads (w = 1 um), ideal PTAT-over-rppd tail for the analysis. The stage is the third of four identical stages, so its load is the next stage's input and its own collector parasitics. sw = I x RL is the DC drop on the conducting side (the differential output swing is +-sw). Gain is the minimum over 10 MHz to 1 GHz.\n\n"
+    append md "Typical corner, 27 C, VDD = 1.5 V, npn13G2 Nx=1 pair, rppd loads (w = 1 um), ideal PTAT-over-rppd tail for the analysis. The stage is the third of four identical stages, so its load is the next stage's input and its own collector parasitics. sw = I x RL is the DC drop on the conducting side (the differential output swing is +-sw). Gain is the minimum over 100 MHz to 1 GHz (the passband: below 100 MHz the AC analysis of the self-heating model disagrees with DC and transient), bandwidth the last fall through 3 dB under it.\n\n"
     append md "| I tail (mA) | sw (V) | RL (ohm) | gain (dB) | BW (GHz) | gain x BW (GHz) | VCE (V) |\n|---|---|---|---|---|---|---|\n"
     set i 0
     foreach I $currents {
