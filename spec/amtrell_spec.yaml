@@ -53,7 +53,7 @@ corner_sets:
 # bench CI does not run yet, is printed as NOT BUILT / NOT IN CI and stays on
 # the list of unmet items (tcl/unmet.tcl).
 benches:
-  la_ac:        {block: la, built: yes, ci: yes, corners: ci}
+  la_ac:        {block: la, built: yes, ci: yes, corners: ci, mc: mc_ci}
   la_eye:       {block: la, built: yes, ci: no}
   la_banks:     {block: la, built: yes, ci: no}
   la_offset:    {block: la, built: yes, ci: no}

@@ -14,6 +14,9 @@ deliverables:
   - {id: sup_schematic, kind: cell, what: "supervisor schematic", built: yes, check: [sup-test]}
   - {id: bench_la_ac, kind: bench, what: "AC gain and bandwidth at 1.35 V over the ci corners", built: yes, check: [la-ci]}
   - {id: bench_la_loop, kind: bench, what: "offset-loop cutoff", built: yes, check: [la-ci]}
+  - {id: bench_la_xcheck, kind: bench, what: "AC gain held against a small-signal transient at 300 MHz (and a 10 MHz control that must disagree)", built: yes, check: [la-ci]}
+  - {id: bench_la_gain_mc, kind: bench, what: "LA gain Monte Carlo at 1.35 V, mc_ci fixed seeds (the joint yield's input)", built: yes, check: [la-ci]}
+  - {id: bench_la_gainfail, kind: bench, what: "supply at which the LA gain falls to its limit (the falling trip's floor)", built: yes, check: [la-ci]}
   - {id: bench_la_eye, kind: bench, what: "PRBS-7 eye, 5 mVpp-diff and overload", built: no, note: "bench exists (make la-test), not in CI"}
   - {id: bench_la_banks, kind: bench, what: "bank step, monotonicity, coverage and output common mode over every code", built: no, note: "bench exists (make la-test), not in CI"}
   - {id: bench_la_offset, kind: bench, what: "offset, loop off and on, Monte Carlo", built: no, note: "bench exists (make la-test), not in CI"}

@@ -9,10 +9,11 @@
 # the row stays on the printed list all the same.
 unmet:
   - id: bw
-    best: {figure: "5.5 GHz (3 dB under the 100 MHz - 1 GHz passband)", corner: "hbt_wcs/res_wcs/cap_wcs/mos_ss/1.35V/125C"}
+    best: {figure: "5.54 GHz (3 dB under the 100 MHz - 1 GHz passband; 6.69 GHz at typical, 6.27-7.10 GHz over the 30 mismatch seeds)", corner: "hbt_wcs/res_wcs/cap_wcs/mos_ss/1.35V/125C"}
     out_of_reach: no
     attempts:
       - {date: 2026-12-16, commit: a389b79, tried: "seven npn13G2 gain stages with rppd loads and PTAT bias, sized from the hand analysis (schematic)", figure: "6.7 GHz at typical, 5.5 GHz at hbt wcs / res wcs / 125 C; fails at 57 of 81 corners"}
+      - {date: 2026-12-17, commit: 6d3b217, tried: "the same design measured with the passband definition in CI (la_ac at the ci corners, 30-seed gain MC), AC held against a 300 MHz transient within 0.02 dB", figure: "6.69 GHz typical, 7.04 GHz hbt wcs / res bcs / -40 C, 5.54 GHz hbt wcs / res wcs / 125 C, 7.26 GHz hbt bcs / res bcs / 125 C"}
 
   - id: idd
     best: {figure: "32.7 mA", corner: "hbt_bcs/res_bcs/cap_bcs/mos_ff/1.65V/125C"}

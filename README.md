@@ -73,7 +73,7 @@ No release is tagged while the list holds an item.  The list as of the last
 
 What the register records, in short:
 
-- The LA bandwidth 3 dB under its 100 MHz - 1 GHz passband gain misses 7 GHz at the slow, hot corners; the extracted slice reaches 9.1-11.5 GHz at the ci corners against its 14.98 GHz budget (the 7 GHz row over eight equal stages, two of them in the slice).
+- The LA bandwidth 3 dB under its 100 MHz - 1 GHz passband gain misses 7 GHz: 6.69 GHz at typical, 5.54 GHz at hbt wcs / res wcs / 125 C (1.35 V), 6.27-7.10 GHz over the 30 mismatch seeds, while the passband gain is 57.0-69.2 dB at the ci corners; the extracted slice reaches 9.1-11.5 GHz at the ci corners against its 14.98 GHz budget (the 7 GHz row over eight equal stages, two of them in the slice).
 - Core current 32.7 mA against 30 mA at hbt/res bcs, mos ff, 1.65 V, 125 C: the PTAT bias raises every tail by the absolute temperature (22.9 mA at typical).
 - The bank steps follow the stages' PTAT-over-rppd bias: 26.6 / 1.45 / 0.37 mV at hbt wcs / res wcs / 125 C and 15.5 / 0.66 / 0.11 mV at hbt bcs / res bcs / -40 C against 20 / 1 / 0.2 mV +-20 %.
 - The offset loop senses the LA output (sensing ahead of the middle bank left stage 3-7 offsets uncorrected, 0.8-1.8 mV input-referred with an ideal loop); left on, it would also cancel the middle and fine banks over its time constant (about 1 us).
