@@ -69,6 +69,58 @@ No release is tagged while the list holds an item.  The list as of the last
 `make unmet-readme` (CI checks that it names the same items):
 
 <!-- unmet:begin -->
+| item | status |
+|---|---|
+| vce_max | NOT IN CI |
+| bw | UNMET |
+| step_coarse | NOT IN CI |
+| step_middle | NOT IN CI |
+| step_fine | NOT IN CI |
+| mono_coarse | NOT IN CI |
+| mono_middle | NOT IN CI |
+| mono_fine | NOT IN CI |
+| offset_resid | NOT IN CI |
+| idd | NOT IN CI |
+| cover_middle | NOT IN CI |
+| cover_fine | NOT IN CI |
+| range_coarse | NOT IN CI |
+| offset_raw | NOT IN CI |
+| cm_shift | NOT IN CI |
+| swing_out | NOT IN CI |
+| eye_h_sens | NOT IN CI |
+| eye_w_sens | NOT IN CI |
+| eye_h_ovl | NOT IN CI |
+| eye_w_ovl | NOT IN CI |
+| jitter_pp | NOT IN CI |
+| noise_in | NOT IN CI |
+| slice_bw | UNMET |
+| bench_la_eye | NOT BUILT |
+| bench_la_banks | NOT BUILT |
+| bench_la_offset | NOT BUILT |
+| bench_la_vce | NOT BUILT |
+| bench_la_current | NOT BUILT |
+| bench_la_noise | NOT BUILT |
+| mc_200 | NOT BUILT |
+| la_layout | NOT BUILT |
+| la_drc | NOT BUILT |
+| la_lvs | NOT BUILT |
+| la_pex | NOT BUILT |
+| sup_layout | NOT BUILT |
+| sup_drc | NOT BUILT |
+| sup_lvs | NOT BUILT |
+| sup_pex | NOT BUILT |
+| la_lef | NOT BUILT |
+| sup_lef | NOT BUILT |
+| la_veriloga | NOT BUILT |
+| sup_veriloga | NOT BUILT |
+| la_cace | NOT BUILT |
+| sup_cace | NOT BUILT |
+| la_datasheet | NOT BUILT |
+| fault_fine_double | NOT BUILT |
+| fault_block_short_spacing | NOT BUILT |
+| opt_peaking_eq | NOT BUILT |
+| opt_slicer | NOT BUILT |
+| opt_lv_rail | NOT BUILT |
 <!-- unmet:end -->
 
 What the register records, in short:
