@@ -15,12 +15,12 @@ namespace eval bwc {
     set C(v1) [corners::make hbt wcs res bcs cap wcs mos ss vdd 1.35 temp -40]
     set C(v3) [corners::make hbt wcs res bcs cap wcs mos ss vdd 1.65 temp -40]
     # the pair's lowest VCE: hot (its VCE is about one VBE), at w
-    set C(v2) $C(w)
     set C(t15) [corners::make]
     # gain margin per pole for the extraction (the slice's measured gain
     # change per stage, section 3) is added to the 50 dB row
-    variable gain_row 50.0
-    variable bw_row 7.0
+    # the rows' limits, from the specification
+    variable gain_row [spec::limit gain min]
+    variable bw_row [spec::limit bw min]
     # the design section 5 carries through the full grid
     variable recommended C8
 }
@@ -112,9 +112,10 @@ proc bwc::op_ctl {ch} {
 }
 
 # Secant search on x for f(x) = target, fixed count of steps; f returns the
-# measured value for a list of x (run in parallel); returns {x f}.
-proc bwc::secant {f x0 x1 target steps} {
-    lassign [{*}$f [list $x0 $x1]] y0 y1
+# measured value for a list of x (run in parallel); y0: f(x0) when already
+# known; returns {x f}.
+proc bwc::secant {f x0 x1 target steps {y0 ""}} {
+    if {$y0 eq ""} { lassign [{*}$f [list $x0 $x1]] y0 y1 } else { set y1 [lindex [{*}$f [list $x1]] 0] }
     for {set i 0} {$i < $steps} {incr i} {
         if {$y1 == $y0} break
         set x2 [expr {$x1 + ($target - $y1) * ($x1 - $x0) / ($y1 - $y0)}]
@@ -124,9 +125,19 @@ proc bwc::secant {f x0 x1 target steps} {
     return [list $x1 $y1]
 }
 
-# The pairs' lowest VCE at 1.35 V: cold (v1) and hot (w; C0: v2).
+# The pairs' lowest VCE at 1.35 V: cold (v1, terminal) and hot (w,
+# internal: a lower bound).
 proc bwc::vpmin {name d} {
-    return [expr {min([dict get $d v1 vp_min], [dict get $d [expr {$name eq "C0" ? "v2" : "w"}] vp_min])}]
+    return [expr {min([dict get $d v1 vp_min], [dict get $d w vpi])}]
+}
+
+proc bwc::pair_paths {ch} {
+    set out {}
+    foreach d [bwd::chain_flat $ch] {
+        lassign $d model path
+        if {$model eq "npn13G2" && [regexp {^x(ta0|s\d)\.xq[ab]} $path]} { lappend out $path }
+    }
+    return $out
 }
 
 proc bwc::run {short resvar} {
@@ -157,17 +168,19 @@ proc bwc::run {short resvar} {
     foreach {name title stages ta0 rep} $cands {
         set ch [bwc::chain $name $stages $ta0]
         dict set chains $name $ch
-        lassign [bwc::stage_devs $ch] pair
-        foreach k {typ w g c} {
-            if {$name eq "C0" && $k ne "typ"} continue  ;# from section 2's grid
+        set ppaths [bwc::pair_paths $ch]
+        foreach k {w g c} {
+            if {$name eq "C0"} continue  ;# from section 2's grid
             set ctl [bwd::ctl_ac [dict get $ch nodes] 60 200e9]
-            # the pairs' lowest VCE is hot (about one VBE): op at w
-            if {$k eq "w"} { append ctl "op\n[bwd::ctl_vce $pair vp]" }
+            # the pairs' lowest VCE is hot (about one VBE): at w
+            if {$k eq "w"} { append ctl [bwd::ctl_vcei $ppaths vpi] }
             lappend cdecks [bwd::chain_deck cand ${name}_$k $ch $C($k) $ctl 0 0]
             lappend clabs [list $name $k]
         }
-        set ops {i v1 v3}
-        if {$name eq "C0"} { lappend ops v2 }
+        # the VCE rule at 1.65 V for the present and the recommended design
+        # (the others' stages sit as in one of them)
+        set ops {i v1}
+        if {$name in [list C0 $bwc::recommended]} { lappend ops v3 }
         foreach k $ops {
             lappend cdecks [bwd::chain_deck cand ${name}_$k $ch $C($k) [bwc::op_ctl $ch] 0 0]
             lappend clabs [list $name $k]
@@ -257,7 +270,7 @@ proc bwc::table {cands sres cres resvar} {
     upvar $resvar res
     variable C
     set md "## 4. Candidates\n\n"
-    append md "Each candidate is measured first at stage level (its representative gain stage, the third of four copies in a row, bias from an analysis PTAT reference like la_bias's, over the 27 corners hbt x res x {-40, 27, 125} C at 1.35 V, cap wcs, mos ss) and then as a whole amplifier (la_term, la_bias, the candidate's TA0 and gain stages, the three banks with their drivers on the taps of stages 2 and 4, the offset loop, 30 fF per side; loop open as in section 2) at typical, at the bandwidth-worst corner w = [corners::label $C(w)], the gain-worst corner g = [corners::label $C(g)] and the gain-highest corner c = [corners::label $C(c)] (for the spread and peaking); the current at [corners::label $C(i)] (the hot fast corner of the idd row; the la_current bench gives the same figure for the present design), the headroom at [corners::label $C(v1)] (tails) and at w (pairs) and the VCE rule at [corners::label $C(v3)] (operating point, terminal voltages).\n\n"
+    append md "Each candidate is measured first at stage level (its representative gain stage, the third of four copies in a row, bias from an analysis PTAT reference like la_bias's, over the 27 corners hbt x res x {-40, 27, 125} C at 1.35 V, cap wcs, mos ss) and then as a whole amplifier (la_term, la_bias, the candidate's TA0 and gain stages, the three banks with their drivers on the taps of stages 2 and 4, the offset loop, 30 fF per side; loop open as in section 2) at the bandwidth-worst corner w = [corners::label $C(w)], the gain-worst corner g = [corners::label $C(g)] and the gain-highest corner c = [corners::label $C(c)] (for the spread and peaking); the current at [corners::label $C(i)] (the hot fast corner of the idd row; the la_current bench gives the same figure for the present design), the headroom at [corners::label $C(v1)] and the VCE rule at [corners::label $C(v3)] (operating point, terminal voltages); the pairs' lowest VCE is hot: at w, the internal vbe - vbc, a lower bound of the terminal VCE.\n\n"
     foreach {name title stages ta0 rep} $cands { append md "- **$name**: $title.\n" }
     append md "- **EF**: an emitter follower per side after a gain stage (one npn13G2, two Nx = 2 tail units), at stage level.\n"
     append md "- **GH**: a bias that holds the gain instead of the current (section 5, measured on the recommended chain).\n\n"
@@ -283,17 +296,17 @@ proc bwc::table {cands sres cres resvar} {
     }
     append md [format "\nEF: at 1.35 V the follower's level shift leaves the next pair's tail with %.3f V (internal VCE; pair current %.2f uA): VDD minus two base-emitter voltages minus the tail's saturation voltage is below zero, whatever the load drop. Not feasible at 1.35 V.\n\n" [dict get $efr vce_tail] [expr {[dict get $efr ic]*1e6}]]
     append md "Amplifier level (gain = passband gain, BW = -3 dB bandwidth, peaking above the passband gain; C0's w, g and c rows are section 2's grid):\n\n"
-    append md "| candidate | gain stages | gain typ (dB) | BW typ (GHz) | gain at g (dB) | BW at w (GHz) | gain at w (dB) | gain at c (dB) | spread c - g (dB) | peaking max (dB) | idd at the hot fast corner (mA) | pair VCE min, 1.35 V (V) | tail VCE min, 1.35 V (V) | VCE max, 1.65 V (V) | BW at w after the slice loss (GHz) |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    append md "| candidate | gain stages | gain at g (dB) | BW at w (GHz) | gain at w (dB) | gain at c (dB) | spread c - g (dB) | peaking max (dB) | idd at i (mA) | pair VCE min, 1.35 V (V) | tail VCE min, 1.35 V (V) | VCE max, 1.65 V (V) | BW at w after the slice loss (GHz) |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach {name title stages ta0 rep} $cands {
         set d [dict get $cres $name]
         set pk -1e9
-        foreach k {typ w g c} { if {[dict get $d $k peak] > $pk} { set pk [dict get $d $k peak] } }
+        foreach k {w g c} { if {[dict get $d $k peak] > $pk} { set pk [dict get $d $k peak] } }
         set n [expr {$stages eq "la" ? 7 : [llength $stages]}]
         set bw [dict get $d w bw]
-        append md [format "| %s | %d | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.1f | %.2f | %.2f | %.3f | %.3f | %.3f | %.2f - %.2f |\n" $name $n \
-            [dict get $d typ gain] [expr {[dict get $d typ bw]/1e9}] [dict get $d g gain] [expr {$bw/1e9}] [dict get $d w gain] [dict get $d c gain] \
+        append md [format "| %s | %d | %.2f | %.2f | %.2f | %.2f | %.1f | %.2f | %.2f | %.3f | %.3f | %s | %.2f - %.2f |\n" $name $n \
+            [dict get $d g gain] [expr {$bw/1e9}] [dict get $d w gain] [dict get $d c gain] \
             [expr {[dict get $d c gain] - [dict get $d g gain]}] $pk [expr {[dict get $d i idd]*1e3}] \
-            [bwc::vpmin $name $d] [dict get $d v1 vt_min] [dict get $d v3 va_max] \
+            [bwc::vpmin $name $d] [dict get $d v1 vt_min] [expr {[dict exists $d v3] ? [format %.3f [dict get $d v3 va_max]] : "-"}] \
             [expr {$bw*(1-$res(lossmax))/1e9}] [expr {$bw*(1-$res(lossw))/1e9}]]
     }
     append md \n
@@ -302,26 +315,34 @@ proc bwc::table {cands sres cres resvar} {
 
 # ---- section 5 ---------------------------------------------------------------
 
-# Deck of chain ch at corner c with la_bias replaced by ideal sources at k
-# times la_bias's currents at typical (a bias that holds the gain: k found
-# per corner).
-proc bwc::gh_deck {ch c k ibs name} {
+# Deck of chain ch at corner c with a bias that holds the gain: la_bias as it
+# is, its stage outputs (ib_t0, ib_s*) each into a replica of the stage's
+# master diode through an ammeter, the stages fed by F-sources at k times
+# those currents (k found per corner).  idd is the supply current less the
+# replicas' (so it counts what the stages would draw).
+proc bwc::gh_deck {ch c k name} {
     set nodes [dict get $ch nodes]
+    set pins {ib_t0 ib_s1 ib_s2 ib_s3 ib_s4 ib_s5 ib_s6 ib_s7}
+    set pins [lmap p $pins { if {$p in [dict get $ch unused]} continue; set p }]
     set t [bwd::header "gain-held bias k=$k" $c]
     append t [dict get $ch sub] \n [join [dict get $ch lines] \n] \n
-    foreach l [split [bwd::periphery [dict get $ch unused]] \n] { if {[regexp {^XTERM} $l]} { append t $l \n } }
-    dict for {p i} $ibs {
-        if {$p in [dict get $ch unused]} continue
-        append t "I_$p vdd $p dc [expr {$k * $i}]\n"
+    foreach l [split [bwd::periphery [dict get $ch unused]] \n] {
+        if {[regexp {^XBIAS} $l]} { foreach p $pins { regsub -all "(\\s)${p}(\\s)" $l "\\1${p}_b\\2" l } }
+        append t $l \n
+    }
+    set sum "let im = 0\n"
+    foreach p $pins {
+        append t "Vm_$p ${p}_b ${p}_d 0\nXDM_$p ${p}_d ${p}_d 0 0 npn13G2 Nx=1\nF_$p vdd $p Vm_$p $k\n"
+        append sum "let im = im + i(vm_$p)\n"
     }
     append t [bwd::sources $c 0]
-    append t ".control\n[bwd::ctl_ac $nodes 60 200e9 0]op\n[bwd::ctl_idd]quit\n.endc\n"
+    append t ".control\n[bwd::ctl_ac $nodes 60 200e9 0]op\n${sum}let idd = -i(vvdd) - im\necho \"RESULT idd \$&idd\"\nquit\n.endc\n"
     return [bwd::deck gh $name $t]
 }
 
-proc bwc::gh_eval {ch c ibs tag ks} {
+proc bwc::gh_eval {ch c tag ks} {
     set decks {}
-    foreach k $ks { lappend decks [bwc::gh_deck $ch $c $k $ibs ${tag}_[format %.4f $k]] }
+    foreach k $ks { lappend decks [bwc::gh_deck $ch $c $k ${tag}_[format %.4f $k]] }
     set out [bwd::run $decks]
     set ::bwc::gh_last $out
     return [lmap r $out { dict get $r gain }]
@@ -343,7 +364,10 @@ proc bwc::recommend {cands chains cres resvar short} {
     # 1. the full grid, loop open
     set grid [bws::grid]
     if {$short} { set grid [list $C(w) $C(g) $C(c)] }
-    set gd [lmap c $grid { bwd::chain_deck rec ${name}_[corners::tag $c] $ch $c [bwd::ctl_ac $nodes 60 200e9 0] 0 0 }]
+    # w, g and c were run in section 4
+    set known [dict create [corners::tag $C(w)] [dict get $cres $name w] [corners::tag $C(g)] [dict get $cres $name g] [corners::tag $C(c)] [dict get $cres $name c]]
+    set gd {}
+    foreach c $grid { if {![dict exists $known [corners::tag $c]]} { lappend gd [bwd::chain_deck rec ${name}_[corners::tag $c] $ch $c [bwd::ctl_ac $nodes 60 200e9 0] 0 0] } }
     # 2. loop closed at typ, w, g, c; 3. the slice's wiring at every stage
     # output at w; 4. the zero's capacitor swept at w and c
     set cl {}
@@ -352,16 +376,23 @@ proc bwc::recommend {cands chains cres resvar short} {
     if {$wire <= 0} { set wire 5e-15 }
     set wc [lmap x $nodes { set wire }]
     lappend cl [bwd::chain_deck rec ${name}_wire_w $ch $C(w) "[bwd::ctl_ac $nodes 60 200e9 0][bwd::ctl_perturb $nodes $wc 60 200e9]" 1 1]
-    set ces {100 150}
+    set cur [dict get [lindex $stages 0] ce]
+    set ces [list [expr {$cur - 50}] [expr {$cur + 30}]]
     foreach ce $ces {
         set st2 [lmap s $stages { if {[dict exists $s ce] && [dict get $s ce] > 0} { dict replace $s ce $ce } else { set s } }]
         set ch2 [cand::chain_dict ${name}ce$ce $st2 $ta0]
         foreach k {w c} { lappend cl [bwd::chain_deck rec ${name}_ce${ce}_$k $ch2 $C($k) [bwd::ctl_ac $nodes 60 200e9 0] 0 0] }
     }
     lappend cl [bwd::chain_deck rec ${name}_t15 $ch $C(t15) [bwc::op_ctl $ch] 0 0]
+    lappend cl [bwd::chain_deck rec ${name}_typ_open $ch $C(typ) [bwd::ctl_ac $nodes 60 200e9 0] 0 0]
     set out [bwd::run [concat $gd $cl]]
-    set go [lrange $out 0 [llength $gd]-1]
-    lassign [lrange $out [llength $gd] end] rtyp rw rg rc rwire rce1w rce1c rce2w rce2c rt15
+    set go0 [lrange $out 0 [llength $gd]-1]
+    set go {}
+    set i 0
+    foreach c $grid {
+        if {[dict exists $known [corners::tag $c]]} { lappend go [dict get $known [corners::tag $c]] } else { lappend go [lindex $go0 $i]; incr i }
+    }
+    lassign [lrange $out [llength $gd] end] rtyp rw rg rc rwire rce1w rce1c rce2w rce2c rt15 rtypo
 
     set gmin 1e9; set gmax -1e9; set bmin 1e99; set pkmax -1e9
     foreach c $grid r $go {
@@ -387,14 +418,13 @@ proc bwc::recommend {cands chains cres resvar short} {
         foreach x $xs { lappend decks [bwd::chain_deck rec budget_[format %.2f [expr {$x*1e15}]] $ch $c "[bwd::ctl_ac $nodes 60 200e9 0][bwd::ctl_perturb $nodes [lmap n $nodes {set x}] 60 200e9]" 1 1] }
         return [lmap r [bwd::run $decks] { dict get $r pbw }]
     }} $ch $nodes $C(w)]
-    lassign [bwc::secant $f [expr {0.5*$wire}] $wire $goal 1] cbud bbud
+    lassign [bwc::secant $f $wire [expr {1.3*$wire}] $goal 1 [dict get $rwire pbw]] cbud bbud
 
     # 6. a bias that holds the gain (ideal sources, k times la_bias's typical
     # currents, k found per corner for the target gain)
-    set ibs $res(ibs_typ)
     set gh {}
     foreach k {w i} {
-        lassign [bwc::secant [list bwc::gh_eval $ch $C($k) $ibs gh_$k] 1.0 0.8 $target 1] kk gg
+        lassign [bwc::secant [list bwc::gh_eval $ch $C($k) gh_$k] 1.0 0.7 $target 2] kk gg
         set r [lindex $::bwc::gh_last end]
         dict set gh $k [list $kk $gg [dict get $r bw] [dict get $r idd]]
     }
@@ -408,32 +438,38 @@ proc bwc::recommend {cands chains cres resvar short} {
     foreach s $stages { incr k; append md "| stage $k | [bwc::describe $s][expr {$k == 2 ? "; middle bank at the tap" : ""}][expr {$k == 4 ? "; fine bank at the tap" : ""}][expr {$k == $N ? "; drives the 30 fF load and the loop" : ""}] |\n" }
     append md "| bias | la_bias as it is (PTAT over rppd, 5 x Iref per output into each stage's Nx = 1 master, Nx = 2 tail units); ib_s7 unused |\n"
     append md "| banks, loop, termination | as in la_core (middle bank on stage 2's tap, fine bank on stage 4's, offset loop sensing the output) |\n\n"
-    append md [format "**Grid** (hbt x res x {-40, 27, 125} C, 1.35 V, cap wcs, mos ss, loop open; %d corners): gain %.2f dB at worst (%s), %.2f dB at most (%s); bandwidth %.2f GHz at worst (%s); peaking %.2f dB at most (%s). Corners under 50 dB: %d; under 7 GHz: %d.\n\n" [llength $grid] $gmin [corners::label $cgmin] $gmax [corners::label $cgmax] [expr {$bmin/1e9}] [corners::label $cbmin] $pkmax [corners::label $cpk] $gfail $bfail]
+    append md [format "**Grid** (hbt x res x {-40, 27, 125} C, 1.35 V, cap wcs, mos ss, loop open; %d corners): gain %.2f dB at worst (%s), %.2f dB at most (%s); bandwidth %.2f GHz at worst (%s); peaking %.2f dB at most (%s). Corners under %g dB: %d; under %g GHz: %d.\n\n" [llength $grid] $gmin [corners::label $cgmin] $gmax [corners::label $cgmax] [expr {$bmin/1e9}] [corners::label $cbmin] $pkmax [corners::label $cpk] $gain_row $gfail $bw_row $bfail]
     append md "**Loop closed** (as the la_ac bench), against the same corner open:\n\n| corner | gain closed (dB) | BW closed (GHz) | peaking (dB) | gain open (dB) | BW open (GHz) |\n|---|---|---|---|---|---|\n"
     foreach k {typ w g c} r [list $rtyp $rw $rg $rc] {
         set i [lsearch -exact $grid $C($k)]
-        set ro [expr {$i >= 0 ? [lindex $go $i] : [dict get $d $k]}]
+        set ro [expr {$i >= 0 ? [lindex $go $i] : $rtypo}]
         append md [format "| %s | %.2f | %.2f | %.2f | %.2f | %.2f |\n" [corners::label $C($k)] [dict get $r gain] [expr {[dict get $r bw]/1e9}] [dict get $r peak] [dict get $ro gain] [expr {[dict get $ro bw]/1e9}]]
     }
     set bww [dict get $rw bw]
     append md [format "\n**After extraction (predicted).** Bandwidth at w, loop closed, %.2f GHz: with the slice's loss per stage %.2f GHz (its loss at w, %.1f %%) and %.2f GHz (its worst ci corner, %.1f %%); with the slice's wiring capacitance (%.1f fF per side) added at every stage output %.2f GHz (capacitance only). Gain at g after the slice's gain change per stage (%.2f dB x %d poles): %.2f dB.\n\n" [expr {$bww/1e9}] [expr {$bww*(1-$res(lossw))/1e9}] [expr {100*$res(lossw)}] [expr {$bww*(1-$res(lossmax))/1e9}] [expr {100*$res(lossmax)}] [expr {$wire*1e15}] [expr {[dict get $rwire pbw]/1e9}] $res(gainloss) [expr {$N+1}] [expr {[dict get $rg gain] - ($N+1)*$res(gainloss)}]]
-    append md [format "**Layout budget.** In the slice, capacitance alone explains a %.1f %% loss of stages 1-2 at w (section 1: their two poles with and without the extracted wiring), the extraction %.1f %%: the rest (the terminal resistances) is a factor %.3f. With that factor kept in reserve, the wiring capacitance per side at every stage output may reach **%.1f fF** (the chain then reaches %.2f GHz at w with it, %.2f GHz needed before the reserve); the slice's stage-1 output holds %.1f fF today. Node by node: the TA0 output, every stage output and the amplifier output each within that figure (the coupling to the complementary net counted twice), and no terminal resistance above the slice's (collector 35 ohm, base 22 ohm, emitter 12 ohm).\n\n" [expr {100*$lcap}] [expr {100*$res(lossw)}] $reserve [expr {$cbud*1e15}] [expr {$bbud/1e9}] [expr {$goal/1e9}] [expr {$wire*1e15}]]
+    append md [format "**Layout budget.** In the slice, capacitance alone explains a %.1f %% loss of stages 1-2 at w (section 1: their two poles with and without the extracted wiring), the extraction %.1f %%: the rest (the terminal resistances) is a factor %.3f. With that factor kept in reserve, the wiring capacitance per side at every stage output may reach **%.1f fF** (the chain then reaches %.2f GHz at w with it, %.2f GHz needed before the reserve); the slice's stage-1 output holds %.1f fF today. Node by node: the TA0 output, every stage output and the amplifier output each within that figure (the coupling to the complementary net counted twice), and no terminal resistance above the slice's (%s; blocks/la/doc/slice_signoff.md).\n\n" [expr {100*$lcap}] [expr {100*$res(lossw)}] $reserve [expr {$cbud*1e15}] [expr {$bbud/1e9}] [expr {$goal/1e9}] [expr {$wire*1e15}] [bwd::slice_termr]]
     append md "**The zero's capacitor** (cap_cmim across each degenerated stage's emitters; TA0's kept at 150 fF), whole amplifier, loop open:\n\n| capacitor (fF) | BW at w (GHz) | peaking at w (dB) | BW at c (GHz) | peaking at c (dB) |\n|---|---|---|---|---|\n"
-    set cur [dict get [lindex $stages 0] ce]
-    set rows [list [list 100 $rce1w $rce1c] [list $cur [dict get $d w] [dict get $d c]] [list 150 $rce2w $rce2c]]
+    set rows [list [list [lindex $ces 0] $rce1w $rce1c] [list $cur [dict get $d w] [dict get $d c]] [list [lindex $ces 1] $rce2w $rce2c]]
     foreach row [lsort -real -index 0 $rows] {
         lassign $row ce a b
         append md [format "| %s | %.2f | %.2f | %.2f | %.2f |\n" $ce [expr {[dict get $a bw]/1e9}] [dict get $a peak] [expr {[dict get $b bw]/1e9}] [dict get $b peak]]
     }
     append md "\nThe zero sits on the load pole at w (the slow hot corner); at the cold fast corner the load pole moves up and the zero peaks: the capacitor trades bandwidth at w against peaking at c.\n\n"
     append md [format "**Current and headroom.** idd %.2f mA at %s, %.2f mA at %s (limit 30 mA; the present design %.2f mA there). Lowest pair VCE %.3f V, lowest tail VCE %.3f V at 1.35 V; highest VCE %.3f V at 1.65 V (rule: 1.5 V).\n\n" [expr {[dict get $rt15 idd]*1e3}] [corners::label $C(t15)] [expr {[dict get $d i idd]*1e3}] [corners::label $C(i)] [expr {[dict get $res(cres) C0 i idd]*1e3}] [bwc::vpmin $name $d] [dict get $d v1 vt_min] [dict get $d v3 va_max]]
-    append md [format "**A bias that holds the gain (GH)** instead of the current, on this chain: la_bias replaced by ideal sources at k times its typical currents, k found per corner (secant, fixed steps) for %.1f dB (the row plus the slice's gain change per pole):\n\n| corner | k | gain (dB) | BW (GHz) | idd (mA) |\n|---|---|---|---|---|\n" $target]
+    append md [format "**A bias that holds the gain (GH)** instead of the current, on this chain: the stages fed k times what la_bias gives at the corner (its stage outputs into replica masters, F-sources at k times their currents: an analysis stand-in for a replica-stage gain servo), k found per corner (secant, two starts and two steps) for %.1f dB (the row plus the slice's gain change per pole); banks and loop on la_bias as they are:\n\n| corner | k | gain (dB) | BW (GHz) | idd (mA) |\n|---|---|---|---|---|\n" $target]
     foreach k {w i} {
         lassign [dict get $gh $k] kk gg bb ii
         append md [format "| %s | %.3f | %.2f | %.2f | %.2f |\n" [corners::label $C($k)] $kk $gg [expr {$bb/1e9}] [expr {$ii*1e3}]]
     }
     append md "\n"
-    set res(rec) [dict create name $name gmin $gmin cgmin $cgmin gmax $gmax bmin $bmin cbmin $cbmin pkmax $pkmax bww $bww cbud $cbud gh $gh rw $rw rg $rg]
+    # confidence: the margins, from the figures above
+    set gm [expr {[dict get $rg gain] - ($N+1)*$res(gainloss) - $gain_row}]
+    set wired [dict get $rwire pbw]
+    append md "**Confidence.** Schematic level, every corner of the grid meets both rows. Margins after extraction, by three estimates of the layout's loss at w: "
+    append md [format "the slice's fraction per stage %+.0f %% and %+.0f %% over the row (a %.0f - %.0f %% loss measured on nodes that carry more device capacitance than this design's, so optimistic here); the slice's wiring capacitance at every output %+.0f %% (capacitance only); that less the terminal-resistance reserve %+.0f %%. Gain at g after extraction %+.2f dB over the row. " \
+        [expr {100*($bww*(1-$res(lossw))/($bw_row*1e9)-1)}] [expr {100*($bww*(1-$res(lossmax))/($bw_row*1e9)-1)}] [expr {100*$res(lossw)}] [expr {100*$res(lossmax)}] [expr {100*($wired/($bw_row*1e9)-1)}] [expr {100*($wired/$reserve/($bw_row*1e9)-1)}] $gm]
+    append md "The bandwidth after layout therefore rests on the wiring capacitance per output node; the schematic margin is ample, the post-layout one is thin unless the stages are drawn tighter than the slice's stages 1-2 (which reach stage 3's four devices per side). Not covered here, to be checked before the schematic changes: mismatch Monte Carlo of gain and offset with one device per side (the offset loop senses the output), the input noise with four TA0 units and emitter degeneration, the banks' steps (the gain up to stages 2 and 4 changes, so their unit currents must be sized again), the eye benches, and the tails' headroom at the cold corners (the lowest tail VCE above sits near the Nx = 2 unit's saturation knee of doc/milestone1.md section 4).\n\n"
+    set res(rec) [dict create name $name gmin $gmin cgmin $cgmin gmax $gmax bmin $bmin cbmin $cbmin pkmax $pkmax bww $bww cbud $cbud gh $gh rw $rw rg $rg wired [dict get $rwire pbw]]
     return $md
 }
 

@@ -173,6 +173,18 @@ proc bwd::ctl_vce {pairs {tag vce}} {
     return $t
 }
 
+# Lowest internal VCE (vbe - vbc of the VBIC device, the junctions' own
+# voltages: the terminal VCE adds the drops in rc and re, so this bounds it
+# from below) over a list of npn paths; read after an AC analysis.
+proc bwd::ctl_vcei {paths tag} {
+    set t "let $tag = 10\n"
+    foreach p $paths {
+        append t "let x = @q.${p}.qnpn13g2\[vbe\]-@q.${p}.qnpn13g2\[vbc\]\nif x < $tag\nlet $tag = x\nend\n"
+    }
+    append t "echo \"RESULT $tag \$&$tag\"\n"
+    return $t
+}
+
 # Every primitive (npn13G2, rppd and the other kit subcircuits below a list
 # of instance lines), flattened, with ngspice's
 # hierarchical names (the VBIC device of path xs1.xqa is
@@ -244,12 +256,15 @@ proc bwd::stages {flat nodes} {
         set op [expr {$n eq "out" ? "outp" : "${n}p"}]
         set on [expr {$n eq "out" ? "outn" : "${n}n"}]
         set ip [expr {$prev eq "in" ? "inp" : "${prev}p"}]
+        set in_ [expr {$prev eq "in" ? "inn" : "${prev}n"}]
         set pair {}
+        set pairb {}
         foreach d $flat {
             lassign $d model path nodes_
             if {$model ne "npn13G2"} continue
             lassign $nodes_ c b e
             if {$c eq $on && $b eq $ip} { lappend pair $path }
+            if {$c eq $op && $b eq $in_} { lappend pairb $path }
         }
         # load: rppd from op towards vdd
         set load {}
@@ -278,7 +293,7 @@ proc bwd::stages {flat nodes} {
             lassign $d model path nodes_
             if {$model eq "rppd" && $e0 in [lrange $nodes_ 0 1]} { set degen $path; break }
         }
-        lappend out [dict create node $n pair $pair n [llength $pair] load $load degen $degen]
+        lappend out [dict create node $n pair $pair pairb $pairb n [llength $pair] load $load degen $degen]
         set prev $n
     }
     return $out
@@ -289,21 +304,29 @@ proc bwd::stages {flat nodes} {
 # its instance (re, rbx, rbi at tnom, their temperature exponents, the fixed
 # overlap capacitances, rth), its emitter rppd if any.  Read after the AC
 # analysis (its operating point).  Results: s<k>_<param>, s<k>_m<param>,
-# s<k>_r<j>, s<k>_rdeg, s<k>_icsum.
+# s<k>_r<j>, s<k>_rdeg, s<k>_icsum (collector current per side, the two
+# sides' mean; ic and gm are the two sides' mean as well).
 proc bwd::ctl_stage_op {stages} {
     set t ""
     set k 0
     foreach s $stages {
         set d [lindex [dict get $s pair] 0]
+        set db [lindex [dict get $s pairb] 0]
         foreach p {ic gm gx cbe cbex cbc cbcx cbep cbcp p vbe vbc} {
+            if {$p in {ic gm} && $db ne ""} {
+                # the two sides' mean: without the offset loop a residual
+                # imbalance of the late stages shifts current between them
+                append t "let x = (@q.${d}.qnpn13g2\[$p\]+@q.${db}.qnpn13g2\[$p\])/2\necho \"RESULT s${k}_$p \$&x\"\n"
+                continue
+            }
             append t "let x = @q.${d}.qnpn13g2\[$p\]\necho \"RESULT s${k}_$p \$&x\"\n"
         }
         foreach p {re rbx rbi rth cbco cbeo xre xrb} {
             append t "let x = @${d}:npn13g2_nx_vbic\[$p\]\necho \"RESULT s${k}_m$p \$&x\"\n"
         }
         append t "let x = 0\n"
-        foreach d2 [dict get $s pair] { append t "let x = x + @q.${d2}.qnpn13g2\[ic\]\n" }
-        append t "echo \"RESULT s${k}_icsum \$&x\"\n"
+        foreach d2 [concat [dict get $s pair] [dict get $s pairb]] { append t "let x = x + @q.${d2}.qnpn13g2\[ic\]\n" }
+        append t "let x = x/2\necho \"RESULT s${k}_icsum \$&x\"\n"
         set j 0
         foreach r [dict get $s load] {
             append t "let x = @n.${r}.nr1\[r_dc\]\necho \"RESULT s${k}_r$j \$&x\"\n"
@@ -502,11 +525,9 @@ proc bwd::baseline {} {
 
 # Full amplifier deck of a chain at corner c with control text ctl;
 # pert: add the perturbation capacitors; loop: 1 closed (as la_ac), 0 open.
-# With the loop closed the operating point of the self-heating chain needs
-# retries at most cold corners (bwd::run); with it open it converges at the
-# first try, and the loop's sense switches no longer load the outputs: the
-# corner grids run open and the headline figures closed, and section 4
-# measures the difference at the worst corners.
+# The corner grids run with the loop open (one design against another; the
+# loop's sense switches then leave the outputs); the recommended design runs
+# closed as well, at four corners, and the two are compared there.
 proc bwd::chain_deck {sub name ch c ctl {pert 0} {loop 1}} {
     set t [bwd::header [dict get $ch tag] $c]
     append t [dict get $ch sub] \n [join [dict get $ch lines] \n] \n [bwd::periphery [dict get $ch unused]] [bwd::sources $c $loop]
@@ -521,16 +542,17 @@ proc bwd::chain_flat {ch} {
 
 # ---- running ---------------------------------------------------------------
 # The npn13G2 self-heating models make a fresh operating point chaotic at
-# the cold corners (the kit notes; blocks/la/retry.tcl): the first Newton
+# the cold corners (blocks/la/retry.tcl, doc/milestone1.md): the first Newton
 # step meets a NaN and every homotopy fails, while the same circuit follows
 # a temperature sweep from 27 C down to -40 C point by point.  So a deck
-# below 0 C gets its operating point by continuation first: a helper copy
+# below 0 C gets its operating point by continuation first: a sweep copy
 # sweeps the temperature from 27 C to the deck's (dc temp, ten steps), and
 # the last point's node voltages go into the deck as .nodeset (nodes a
 # source drives excepted).  A deck that fails, reports no number or an
-# amplifier gain under 30 dB (a latched chain) tries the other of the two,
-# then runs with its temperature moved by 0.07 or 0.13 K (0.03-0.06 % of
-# kT) and its input DC by a few uV.  Every retry is listed in bwd::retries.
+# amplifier gain under 30 dB (a latched chain) runs again with its
+# temperature moved by 0.07 or 0.13 K (0.03-0.06 % of kT) and its input DC by
+# a few uV, or by continuation if it has not had that.  Every retry is
+# listed in bwd::retries.
 namespace eval bwd {
     variable retries {}
     variable nudges {{0.07 2.7e-6} {-0.07 -4.1e-6} {0.13 6.3e-6} {-0.13 -8.9e-6}}
@@ -550,9 +572,9 @@ proc bwd::temp_of {text} {
     return 27
 }
 
-# The continuation helper of a deck: same circuit, its control block a
+# The continuation sweep of a deck: same circuit, its control block a
 # temperature sweep from 27 C written as an ASCII raw file.
-proc bwd::helper {deck} {
+proc bwd::sweep {deck} {
     set fh [open $deck]; set t [read $fh]; close $fh
     set T [bwd::temp_of $t]
     set raw [file rootname $deck]_cont.raw
@@ -564,7 +586,7 @@ proc bwd::helper {deck} {
     return [list $h $raw]
 }
 
-# The deck with the helper's last point as .nodeset.
+# The deck with the sweep's last point as .nodeset.
 proc bwd::with_nodeset {deck raw} {
     set fh [open $raw]; set lines [split [read $fh] \n]; close $fh
     set nv 0
@@ -610,18 +632,21 @@ proc bwd::run {decks {mingain 30}} {
         set fh [open $d]; set t [read $fh]; close $fh
         # cold amplifier decks start from the continuation, the others try
         # as they are first
-        set steps [list plain cont {*}[lmap n $nudges { list nudge $n }]]
-        if {[bwd::temp_of $t] < 0 && $mingain > 0} { set steps [list cont plain {*}[lmap n $nudges { list nudge $n }]] }
+        # (at 27 C and above the nodesets slow the operating point down, so
+        # there the continuation comes after two nudges)
+        set nl [lmap n $nudges { list nudge $n }]
+        set steps [list plain {*}[lrange $nl 0 1] cont {*}[lrange $nl 2 end]]
+        if {[bwd::temp_of $t] < 0 && $mingain > 0} { set steps [list cont plain {*}$nl] }
         dict set plan $d $steps
     }
     while {[dict size $plan]} {
         set run {}
-        set helpers {}
+        set sweeps {}
         dict for {d steps} $plan {
             set s [lindex $steps 0]
             switch -- [lindex $s 0] {
                 plain { dict set run $d $d }
-                cont { dict set helpers $d [bwd::helper $d] }
+                cont { dict set sweeps $d [bwd::sweep $d] }
                 nudge {
                     set fh [open $d]; set t [read $fh]; close $fh
                     set rd [file rootname $d]_n[lsearch -exact $nudges [lindex $s 1]].sp
@@ -630,11 +655,11 @@ proc bwd::run {decks {mingain 30}} {
                 }
             }
         }
-        if {[dict size $helpers]} {
-            set hd [dict keys $helpers]
-            set hout [bwd::_many [lmap d $hd { lindex [dict get $helpers $d] 0 }]]
+        if {[dict size $sweeps]} {
+            set hd [dict keys $sweeps]
+            set hout [bwd::_many [lmap d $hd { lindex [dict get $sweeps $d] 0 }]]
             foreach d $hd r $hout {
-                if {$r ne ""} { dict set run $d [bwd::with_nodeset $d [lindex [dict get $helpers $d] 1]] }
+                if {$r ne ""} { dict set run $d [bwd::with_nodeset $d [lindex [dict get $sweeps $d] 1]] }
             }
         }
         set rd [dict keys $run]
@@ -701,4 +726,19 @@ proc bwd::_many {decks} {
         unset ::ngspice::state($ch)
     }
     return [lmap d $decks { dict get $out $d }]
+}
+
+# The highest wiring resistance at each npn13G2 terminal in the slice, from
+# its report (blocks/la/doc/slice_signoff.md): "collector 35.2 ohm, ...".
+proc bwd::slice_termr {} {
+    set md [file join $::amtrell::root blocks la doc slice_signoff.md]
+    set fh [open $md]; set text [read $fh]; close $fh
+    set out {}
+    foreach l [split $text \n] {
+        set c [lmap x [split $l |] {string trim $x}]
+        if {[llength $c] == 6 && [lindex $c 1] in {collector base emitter} && [string is double -strict [lindex $c 4]]} {
+            lappend out "[lindex $c 1] [lindex $c 4] ohm"
+        }
+    }
+    return [join $out ", "]
 }

@@ -98,7 +98,7 @@ proc bws::lib_retyp {} {
 proc bws::deck {ch c v ibs {name ""} {withop 0} {loop 0}} {
     set nodes [dict get $ch nodes]
     set st [bwd::stages [bwd::chain_flat $ch] $nodes]
-    set ctl [bwd::ctl_ac $nodes 60 200e9][bwd::ctl_stage_op $st]
+    set ctl [bwd::ctl_ac $nodes 60 200e9][bwd::ctl_stage_op $st][bwd::ctl_vcei [bwc::pair_paths $ch] vpi]
     set t [bwd::header "spread $v" $c]
     if {"noself" in $v} { regsub {\.include \S+} $t ".include [file join $bwd::dir net bw_lib_noself.spice]" t }
     if {"retyp" in $v} {
@@ -203,12 +203,12 @@ proc bws::run {short resvar} {
     set sider [lrange $out2 [llength $swd] end]
 
     set md "## 2. Where the gain spread comes from\n\n"
-    append md [format "The amplifier as in section 1, with the offset loop open (bwd::chain_deck: its operating point then converges at every corner; the loop changes the gain by less than 0.1 dB, section 4), over hbt {typ, bcs, wcs} x res {typ, bcs, wcs} x {-40, 27, 125} C at 1.35 V, cap wcs, mos ss (%d corners). Passband gain (min over 100 MHz - 1 GHz) from %.2f dB (%s) to %.2f dB (%s): a spread of %.1f dB. " [llength $grid] $gmin [corners::label $cmin] $gmax [corners::label $cmax] [expr {$gmax-$gmin}]]
+    append md [format "The amplifier as in section 1, with the offset loop open (its sense switches then leave the outputs; the candidates of section 4 run the same way, and section 5 compares open and closed loop on the recommended design), over hbt {typ, bcs, wcs} x res {typ, bcs, wcs} x {-40, 27, 125} C at 1.35 V, cap wcs, mos ss (%d corners). Passband gain (min over 100 MHz - 1 GHz) from %.2f dB (%s) to %.2f dB (%s): a spread of %.1f dB. " [llength $grid] $gmin [corners::label $cmin] $gmax [corners::label $cmax] [expr {$gmax-$gmin}]]
     append md "The same two corners at cap typ, mos tt (the MOS corner moves la_bias's PMOS mirrors, the cap corner only the loop's cmim): "
     set parts {}
     foreach c $side r $sider { lappend parts [format "%s %.2f dB" [corners::label $c] [dict get $r gain]] }
     append md [join $parts "; "] ".\n\n"
-    append md "**Method.** Each stage's gain A at 316 MHz (inside the 100 MHz - 1 GHz band, above the self-heating dip, section 0 of the kit notes) is the product of three factors read from its own operating point: the ideal gm R = Ic R / VT (Ic the pair's collector current per side, R the load rppds' r_dc, VT = kT/q at the ambient temperature), the self-heating factor gm VT / Ic (gm of the model at the junction temperature; split into the junction's temperature rise, T/(T + power x rth), and the rest: ideality and high injection), and A / (gm R), the loss in the emitter resistance (re at the device temperature, plus the emitter rppd of la_gs2 and la_ta0; shown as 1/(1 + gm re)) and the rest (base resistance against the source, output loading). Each column below is the sum over the eight stages (TA0 and the seven gain stages) of that factor's change from typical (typ/1.35V/27C at cap wcs, mos ss), in dB; they add up to the change of the gain at 316 MHz (the last column checks the sum).\n\n"
+    append md "**Method.** Each stage's gain A at 316 MHz (inside the 100 MHz - 1 GHz band, above the self-heating dip of the AC analysis, doc/milestone1.md section 1) is the product of three factors read from its own operating point: the ideal gm R = Ic R / VT (Ic the pair's collector current per side, R the load rppds' r_dc, VT = kT/q at the ambient temperature), the self-heating factor gm VT / Ic (gm of the model at the junction temperature; split into the junction's temperature rise, T/(T + power x rth), and the rest: ideality and high injection), and A / (gm R), the loss in the emitter resistance (re at the device temperature, plus the emitter rppd of la_gs2 and la_ta0; shown as 1/(1 + gm re)) and the rest (base resistance against the source, output loading). Each column below is the sum over the eight stages (TA0 and the seven gain stages) of that factor's change from typical (typ/1.35V/27C at cap wcs, mos ss), in dB; they add up to the change of the gain at 316 MHz (the last column checks the sum).\n\n"
     append md "| corner | gain (dB) | change at 316 MHz (dB) | bias current Ic | load R | 1/VT | Ic R / VT (PTAT over rppd) | self-heating | rest of gm VT/Ic | emitter resistance | base resistance, loading | sum of the columns |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     set g316t 0.0
     foreach d $ft { set g316t [expr {$g316t + [dict get $d A]}] }

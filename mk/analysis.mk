@@ -9,3 +9,8 @@ analysis-short: tools  ## milestone 1: short form (CI), build/analysis/milestone
 	$(TCLSH) $(ROOT)/analysis/m1.tcl -short
 
 TEST_TARGETS += analysis-short
+
+# Bandwidth analysis of the LA (Tcl driving ngspice): doc/bandwidth.md.
+.PHONY: analysis-bw
+analysis-bw: tools  ## la bandwidth: per-stage breakdown, gain spread, per-stage budget, candidates, recommended design; rewrites doc/bandwidth.md (about 10 min on 2 cores)
+	$(TCLSH) $(ROOT)/analysis/bw.tcl
