@@ -165,7 +165,7 @@ proc chain::run {short resvar} {
     append md "\nMargins at the worst corner (gain against 50 dB, bandwidth against 7 GHz): [join $why {; }]. N = $n is chosen, the seven stages of the seed paper: the smallest count with at least 6 dB of gain margin, which the real bias, the offset loop and layout parasitics will eat into.\n\n"
     append md "**Extreme corners (measured).** Lowest gain: [corners::label [lindex $grid $gi]] (HBT wcs has the highest emitter and base resistance; rppd bcs gives the highest PTAT-over-rppd current, where those ohmic losses cost most gain; cold). Lowest bandwidth: [corners::label [lindex $grid $bi]] (lowest fT, highest load resistance, hot). Highest gain, peaking and current: [corners::label [lindex $grid $gxi]]. The short CI benches run typical plus these corners (spec/amtrell_spec.yaml, corner set ci).\n\n"
     # 4. headroom
-    append md "## 4. Headroom\n\nPer supply, over the grid: the highest HBT VCE (the brief's 1.5 V rule) and the lowest emitter-node voltage of any stage, which is what its tail device gets.\n\n"
+    append md "## 4. Headroom\n\nPer supply, over the grid: the highest HBT VCE (the specification's 1.5 V rule) and the lowest emitter-node voltage of any stage, which is what its tail device gets.\n\n"
     append md "| VDD (V) | max VCE (V) | device | at | min tail node (V) | stage | at |\n|---|---|---|---|---|---|---|\n"
     foreach vdd {1.35 1.5 1.65} {
         set vmax ""; set emin ""

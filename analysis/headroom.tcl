@@ -40,6 +40,6 @@ proc headroom::run {short resvar} {
     set res(idd_budget) $tot
     append md "## 5. Current budget\n\n| part | current (mA) |\n|---|---|\n"
     append md [format "| stages, banks and their master diodes, highest over the grid (%s) | %.1f |\n" [corners::label $c] [expr {$id*1e3}]]
-    append md [format "| PTAT core, amplifier and PMOS mirror diodes (allowance) | %.1f |\n| offset loop (allowance) | %.1f |\n| **total** | **%.1f** |\n| limit (brief) | 30 |\n\n" [expr {$bias*1e3}] [expr {$loop*1e3}] [expr {$tot*1e3}]]
+    append md [format "| PTAT core, amplifier and PMOS mirror diodes (allowance) | %.1f |\n| offset loop (allowance) | %.1f |\n| **total** | **%.1f** |\n| limit (specification) | 30 |\n\n" [expr {$bias*1e3}] [expr {$loop*1e3}] [expr {$tot*1e3}]]
     return $md
 }

@@ -89,7 +89,7 @@ if {[file exists $mcf]} {
         plotted hyst_mc
     }
 }
-# the table: every figure at every corner beside its limit and brief figure
+# the table: every figure at every corner beside its limit and the requirement's figure
 set res {}
 foreach n {sup_ramp_typ sup_power_typ sup_dip_typ sup_ramp_ci sup_power_ci sup_dip_ci sup_ramp_mc yield} {
     set f [file join $R build results $n.res]

@@ -316,7 +316,7 @@ proc cosim::noise_source {name node tones scale} {
 
 # ------------------------------------------------------- DC measurements --
 # Thresholds are solved at DC (the static curve, self-heating in equilibrium),
-# one operating point per code, as the brief's "DC sweep per code": a bench
+# one operating point per code (a DC sweep per code): a bench
 # feedback th = x0 - kf*v(outp,outn) closes the loop around the LA at DC, so
 # the solution is the input at which the output difference is zero, to within
 # 1/(gain) of (th - x0), i.e. a few uV.  Bank codes are swept by one DC source
