@@ -51,7 +51,7 @@ libvvp); the co-simulation uses Verilator through d_cosim and Icarus stand-alone
 
 `make test` prints each target's time at its end (`build/test_times.txt`).
 A fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME) runs it
-in about 15 minutes.
+in about 22 minutes (measured 21 min 56 s, every target passing).
 
 ## Unmet figures and items not built
 
