@@ -4,7 +4,7 @@ CHECK    := $(TCLSH) $(ROOT)/tcl/check.tcl
 RESULTS   = $(wildcard $(BUILD)/results/*.res)
 
 .PHONY: spec-check check-cases spec-lint
-spec-lint: tools  ## spec: load and validate spec/amtrell_spec.yaml (brief rows present, in order)
+spec-lint: tools  ## spec: load and validate spec/amtrell_spec.yaml (the requirements' rows present, in order)
 	$(TCLSH) $(ROOT)/tests/spec_lint.tcl
 
 check-cases: tools  ## spec: the checker and the unmet list must fail on bad input (tests/cases/check, tests/cases/unmet)

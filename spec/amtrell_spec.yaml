@@ -1,6 +1,6 @@
 # Amtrell specification table: the single source of every limit.
-# Rows 1-11 are the brief's starting table, in its order; the rest are
-# derived rows the brief implies.  Fixed at milestone 1 (2026-12-16): a row
+# Rows 1-11 are the requirements' starting table, in its order; the rest are
+# derived rows the requirements imply.  Fixed at milestone 1 (2026-12-16): a row
 # was revised at most once, here, with its reason and the section of
 # doc/milestone1.md that supports it; no limit changes after this.
 # Read by tcl/spec.tcl (checker, benches) and by the CACE datasheet writer.
@@ -8,7 +8,7 @@ version: 1
 fixed: milestone 1
 
 params:
-  vdd_nom:    {value: 1.5,   unit: V,    note: "brief supply"}
+  vdd_nom:    {value: 1.5,   unit: V,    note: "nominal supply"}
   vdd_min:    {value: 1.35,  unit: V,    note: "gain, bandwidth and yield are held here"}
   vdd_max:    {value: 1.65,  unit: V,    note: "VCE rule is held here"}
   rate:       {value: 11.3e9, unit: bit/s}
@@ -67,11 +67,11 @@ benches:
   yield:        {block: supervisor, built: yes, ci: yes, corners: typ}
 
 rows:
-  # ---- the brief's table, in its order ----
+  # ---- the requirements' starting table, in its order ----
   - id: supply
     title: Supply voltage
-    source: brief
-    brief: "1.5 V"
+    source: requirement
+    requirement: "1.5 V"
     unit: V
     conditions: "nominal 1.5 V; every bench runs 1.35 / 1.5 / 1.65 V"
     bench: none
@@ -79,8 +79,8 @@ rows:
 
   - id: vce_max
     title: Highest HBT VCE, every HBT, up to VDD 1.65 V
-    source: brief
-    brief: "<= 1.5 V up to 1.65 V"
+    source: requirement
+    requirement: "<= 1.5 V up to 1.65 V"
     limit: {max: 1.5}
     unit: V
     conditions: "VDD 1.65 V, all corners and temperatures; every npn13G2 found in the netlist"
@@ -89,8 +89,8 @@ rows:
 
   - id: rate
     title: Data rate / UI / Nyquist
-    source: brief
-    brief: "11.3 Gbps, 88.5 ps UI, 5.65 GHz Nyquist"
+    source: requirement
+    requirement: "11.3 Gbps, 88.5 ps UI, 5.65 GHz Nyquist"
     unit: "-"
     conditions: "the eye bench runs PRBS-7 at 11.3 Gbps"
     bench: none
@@ -98,8 +98,8 @@ rows:
 
   - id: gain
     title: Small-signal differential gain at 1.35 V
-    source: brief
-    brief: ">= 50 dB at 1.35 V"
+    source: requirement
+    requirement: ">= 50 dB at 1.35 V"
     limit: {min: 50}
     unit: dB
     conditions: "VDD 1.35 V, corners, -40/27/125 C, MC; passband gain: minimum of |H| over 100 MHz - 1 GHz (below 100 MHz the AC analysis of the self-heating npn13G2 model disagrees with the DC slope and a transient: milestone1.md section 1); checked in CI against a 10 uV small-signal transient at 300 MHz, typical and lowest-gain ci corner, within 1 dB (la_ac_tran)"
@@ -107,8 +107,8 @@ rows:
 
   - id: bw
     title: -3 dB bandwidth at 1.35 V
-    source: brief
-    brief: ">= 7 GHz at 1.35 V"
+    source: requirement
+    requirement: ">= 7 GHz at 1.35 V"
     limit: {min: 7.0}
     unit: GHz
     conditions: "VDD 1.35 V, corners, -40/27/125 C; the highest frequency where |H| falls 3 dB under the passband gain (gain row: min of |H| over 100 MHz - 1 GHz, transient-checked), 20 fF + 10 fF per output side"
@@ -116,20 +116,20 @@ rows:
 
   - id: step_coarse
     title: Coarse bank input-referred step
-    source: brief
-    brief: "20 mV"
+    source: requirement
+    requirement: "20 mV"
     limit: {min: 16, max: 24}
     unit: mV
     conditions: "every code, VDD 1.35-1.65 V, corners, temperatures"
     bench: la_banks
     revised: yes
-    reason: "The brief gives a nominal step; a window is needed to check it. +-20 % holds the coarse step, which depends only on the TA0 gain (18.9..21.5 mV over the grid in the hand analysis)."
+    reason: "The requirements give a nominal step; a window is needed to check it. +-20 % holds the coarse step, which depends only on the TA0 gain (18.9..21.5 mV over the grid in the hand analysis)."
     evidence: "doc/milestone1.md section 6"
 
   - id: step_middle
     title: Middle bank input-referred step
-    source: brief
-    brief: "1 mV"
+    source: requirement
+    requirement: "1 mV"
     limit: {min: 0.8, max: 1.2}
     unit: mV
     conditions: "every code, corners, temperatures"
@@ -138,8 +138,8 @@ rows:
 
   - id: step_fine
     title: Fine bank input-referred step
-    source: brief
-    brief: "0.2 mV"
+    source: requirement
+    requirement: "0.2 mV"
     limit: {min: 0.16, max: 0.24}
     unit: mV
     conditions: "every code, corners, temperatures"
@@ -148,8 +148,8 @@ rows:
 
   - id: mono_coarse
     title: Coarse bank monotonic (1 = yes)
-    source: brief
-    brief: "monotonic"
+    source: requirement
+    requirement: "monotonic"
     limit: {min: 1}
     unit: bool
     conditions: "every code, corners, MC"
@@ -157,8 +157,8 @@ rows:
 
   - id: mono_middle
     title: Middle bank monotonic (1 = yes)
-    source: brief
-    brief: "monotonic"
+    source: requirement
+    requirement: "monotonic"
     limit: {min: 1}
     unit: bool
     conditions: "every code, corners, MC"
@@ -166,8 +166,8 @@ rows:
 
   - id: mono_fine
     title: Fine bank monotonic (1 = yes)
-    source: brief
-    brief: "monotonic"
+    source: requirement
+    requirement: "monotonic"
     limit: {min: 1}
     unit: bool
     conditions: "every code, corners, MC"
@@ -175,8 +175,8 @@ rows:
 
   - id: offset_resid
     title: Residual input-referred offset, loop on
-    source: brief
-    brief: "< 1 mV with the loop on"
+    source: requirement
+    requirement: "< 1 mV with the loop on"
     limit: {max: 1.0}
     unit: mV
     conditions: "|offset|, mismatch MC (fixed seeds), typical and extreme corners, banks at zero code"
@@ -185,8 +185,8 @@ rows:
 
   - id: idd
     title: Core supply current
-    source: brief
-    brief: "<= 30 mA"
+    source: requirement
+    requirement: "<= 30 mA"
     limit: {max: 30}
     unit: mA
     conditions: "all corners, 1.35-1.65 V, -40..125 C; LA core with bias and offset loop, supervisor excluded"
@@ -194,8 +194,8 @@ rows:
 
   - id: bo_fall
     title: Brown-out falling trip
-    source: brief
-    brief: "above the supply where gain < limit, below 1.35 V"
+    source: requirement
+    requirement: "above the supply where gain < limit, below 1.35 V"
     limit: {min: 1.10, max: 1.35}
     unit: V
     conditions: "slow ramp, corners, MC; the lower limit is the supply where the LA gain reaches 50 dB at its worst corner (1.10 V, milestone1.md section 8); the yield row checks it per MC sample against the LA bench"
@@ -203,8 +203,8 @@ rows:
 
   - id: bo_rise
     title: Brown-out rising trip (reset release)
-    source: brief
-    brief: "below 1.35 V"
+    source: requirement
+    requirement: "below 1.35 V"
     limit: {max: 1.35}
     unit: V
     conditions: "slow ramp, corners, MC"
@@ -212,8 +212,8 @@ rows:
 
   - id: bo_hyst
     title: Brown-out hysteresis
-    source: brief
-    brief: ">= 30 mV"
+    source: requirement
+    requirement: ">= 30 mV"
     limit: {min: 30}
     unit: mV
     conditions: "slow ramp, corners, MC"
@@ -223,7 +223,7 @@ rows:
   - id: cover_middle
     title: Middle bank range over one coarse step
     source: derived
-    brief: "-"
+    requirement: "-"
     limit: {min: 100}
     unit: "%"
     conditions: "5 bits; at every corner, the middle bank's full range over the coarse step at the same corner"
@@ -233,7 +233,7 @@ rows:
   - id: cover_fine
     title: Fine bank range over one middle step
     source: derived
-    brief: "-"
+    requirement: "-"
     limit: {min: 100}
     unit: "%"
     conditions: "3 bits; at every corner"
@@ -243,7 +243,7 @@ rows:
   - id: range_coarse
     title: Coarse bank range (2 bits, offset binary, -40..+20 mV)
     source: derived
-    brief: "-"
+    requirement: "-"
     limit: {min: 48, max: 72}
     unit: mV
     conditions: "code 0 to code 3, input-referred"
@@ -253,7 +253,7 @@ rows:
   - id: offset_raw
     title: Input-referred offset, loop off (must sit inside the middle range)
     source: derived
-    brief: "-"
+    requirement: "-"
     limit: {max: 12}
     unit: mV
     conditions: "|offset|, mismatch MC, banks at zero code"
@@ -263,7 +263,7 @@ rows:
   - id: cm_shift
     title: Output common-mode change over all codes of a bank
     source: derived
-    brief: "constant total current per bank"
+    requirement: "constant total current per bank"
     limit: {max: 5}
     unit: mV
     conditions: "each bank swept over all its codes, others at zero code"
@@ -272,7 +272,7 @@ rows:
   - id: swing_out
     title: Output swing into 20 fF + 10 fF per side
     source: derived
-    brief: "-"
+    requirement: "-"
     limit: {min: 400}
     unit: mVpp-diff
     conditions: "overload input, all corners"
@@ -282,7 +282,7 @@ rows:
   - id: eye_h_sens
     title: Eye height, PRBS-7 at 5 mVpp-diff input
     source: derived
-    brief: "5 mVpp-diff sensitivity (seed paper)"
+    requirement: "5 mVpp-diff sensitivity (seed paper)"
     limit: {min: 250}
     unit: mV
     conditions: "11.3 Gbps, two PRBS-7 periods after settling, noise-free, corners"
@@ -291,7 +291,7 @@ rows:
   - id: eye_w_sens
     title: Eye width, PRBS-7 at 5 mVpp-diff input
     source: derived
-    brief: "-"
+    requirement: "-"
     limit: {min: 0.70}
     unit: UI
     conditions: "as above"
@@ -300,7 +300,7 @@ rows:
   - id: eye_h_ovl
     title: Eye height, PRBS-7 at 500 mVpp-diff input
     source: derived
-    brief: "-"
+    requirement: "-"
     limit: {min: 300}
     unit: mV
     conditions: "overload, corners"
@@ -309,7 +309,7 @@ rows:
   - id: eye_w_ovl
     title: Eye width, PRBS-7 at 500 mVpp-diff input
     source: derived
-    brief: "-"
+    requirement: "-"
     limit: {min: 0.75}
     unit: UI
     conditions: "overload, corners"
@@ -318,7 +318,7 @@ rows:
   - id: jitter_pp
     title: Data-dependent jitter peak-peak
     source: derived
-    brief: "-"
+    requirement: "-"
     limit: {max: 0.25}
     unit: UI
     conditions: "both input levels, corners"
@@ -327,7 +327,7 @@ rows:
   - id: noise_in
     title: Input-referred noise (output noise over mid-band gain)
     source: derived
-    brief: "5 mVpp-diff sensitivity"
+    requirement: "5 mVpp-diff sensitivity"
     limit: {max: 356}
     unit: uV
     conditions: "typical and extreme corners, 50 ohm source per side"
@@ -337,7 +337,7 @@ rows:
   - id: loop_fc
     title: Offset-loop low-frequency cutoff
     source: derived
-    brief: "-"
+    requirement: "-"
     limit: {min: 0.005, max: 1.0}
     unit: MHz
     conditions: "loop on, corners"
@@ -347,7 +347,7 @@ rows:
   - id: sup_idd
     title: Supervisor supply current
     source: derived
-    brief: "-"
+    requirement: "-"
     limit: {max: 100}
     unit: uA
     conditions: "steady state after power-on, VDD 1.35 / 1.5 / 1.65 V, corners"
@@ -357,7 +357,7 @@ rows:
   - id: rst_delay
     title: Reset release delay after the rising trip
     source: derived
-    brief: "-"
+    requirement: "-"
     limit: {min: 1, max: 100}
     unit: us
     conditions: "fast (10 ns, 1 us) and slow ramps, corners"
@@ -367,7 +367,7 @@ rows:
   - id: rst_low
     title: Reset output while the supply is below the falling trip
     source: derived
-    brief: "holds the controller in reset"
+    requirement: "holds the controller in reset"
     limit: {max: 0.3}
     unit: V
     conditions: "slow and fast ramps from 0 V, dips; highest rst_n voltage seen while in reset and VDD >= 0.3 V (below 0.3 V no logic runs)"
@@ -376,7 +376,7 @@ rows:
   - id: rst_pulse
     title: Reset pulse width after a dip below the falling trip
     source: derived
-    brief: "-"
+    requirement: "-"
     limit: {min: 1}
     unit: us
     conditions: "dips of 0.1-10 us to several depths; any dip that crosses the falling trip gives a full reset pulse"
@@ -384,8 +384,8 @@ rows:
 
   - id: yield_135
     title: Joint yield at 1.35 V (LA gain >= 50 dB and trip inside its window, same seeds)
-    source: brief
-    brief: "100 % in CI"
+    source: requirement
+    requirement: "100 % in CI"
     limit: {min: 100}
     unit: "%"
     conditions: "fixed-seed mismatch MC, same seeds for both blocks"

@@ -124,12 +124,12 @@ set fails 0
 foreach r [spec::rows] {
     set id [dict get $r id]
     set bench [dict get $r bench]
-    set brief [dict get $r brief]
+    set req [dict get $r requirement]
     set unit [dict get $r unit]
     if {$block ne "" && ($bench eq "none" || [dict get [spec::data] benches $bench block] ne $block)} continue
     if {[llength $only] && $id ni $only} continue
     if {$bench eq "none"} {
-        lappend rows [list $id $brief "-" "condition" "-" COND]
+        lappend rows [list $id $req "-" "condition" "-" COND]
         continue
     }
     set lo [spec::limit $id min]; set hi [spec::limit $id max]
@@ -137,13 +137,13 @@ foreach r [spec::rows] {
     set reg [spec::registered $id]
     if {![info exists meas($id)]} {
         if {$id in $only || [counts $bench]} {
-            lappend rows [list $id $brief $lim "no measurement ($bench)" "-" MISSING]; incr fails
+            lappend rows [list $id $req $lim "no measurement ($bench)" "-" MISSING]; incr fails
             lappend tsv [list $id MISSING - - - $bench]
         } elseif {![built $bench]} {
-            lappend rows [list $id $brief $lim "bench $bench not built yet" "-" "NOT BUILT"]
+            lappend rows [list $id $req $lim "bench $bench not built yet" "-" "NOT BUILT"]
             lappend tsv [list $id "NOT BUILT" - - - $bench]
         } else {
-            lappend rows [list $id $brief $lim "bench $bench not run by CI yet" "-" "NOT IN CI"]
+            lappend rows [list $id $req $lim "bench $bench not run by CI yet" "-" "NOT IN CI"]
             lappend tsv [list $id "NOT IN CI" - - - $bench]
         }
         continue
@@ -170,7 +170,7 @@ foreach r [spec::rows] {
     set where [format "%.4g %s at %s (%d pts)" $v $unit $c $n]
     if {$short ne ""} { append where "; short: $short" }
     if {$st eq "STALE"} { append where "; registered as unmet in spec/unmet.yaml but inside its limit: remove the entry" }
-    lappend rows [list $id $brief $lim $where [format "%+.3g %s" $mg $unit] $st]
+    lappend rows [list $id $req $lim $where [format "%+.3g %s" $mg $unit] $st]
     lappend tsv [list $id $st $v $c $mg $bench [expr {$short ne "" ? "short: $short" : ""}]]
 }
 

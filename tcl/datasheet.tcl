@@ -40,8 +40,8 @@ foreach f $files {
     foreach id $ids {
         set lo [spec::limit $id min]; set hi [spec::limit $id max]
         set lim [expr {$lo ne "" && $hi ne "" ? "$lo..$hi" : ($lo ne "" ? ">= $lo" : "<= $hi")}]
-        set br [dict get [spec::row $id] brief]
-        append md " $id ([dict get [spec::row $id] unit], $lim[expr {$br ni {- ""} ? "; brief: $br" : ""}]) |"
+        set br [dict get [spec::row $id] requirement]
+        append md " $id ([dict get [spec::row $id] unit], $lim[expr {$br ni {- ""} ? "; requirement: $br" : ""}]) |"
     }
     append md "\n|---|[string repeat ---| [llength $ids]]\n"
     dict for {c kv} $by {

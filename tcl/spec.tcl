@@ -139,13 +139,13 @@ proc spec::validate {} {
         if {![dict exists $data $k]} { error "spec: $file has no '$k' section" }
     }
     foreach r [dict get $data rows] {
-        foreach k {id title brief unit conditions bench source} {
+        foreach k {id title requirement unit conditions bench source} {
             if {![dict exists $r $k]} { error "spec: row [expr {[dict exists $r id] ? [dict get $r id] : "?"}] lacks '$k'" }
         }
         set id [dict get $r id]
         if {$id in $seen} { error "spec: row '$id' appears twice" }
         lappend seen $id
-        if {[dict get $r source] ni {brief derived}} { error "spec: row '$id': source must be brief or derived" }
+        if {[dict get $r source] ni {requirement derived}} { error "spec: row '$id': source must be requirement or derived" }
         if {[dict get $r bench] ne "none"} {
             if {![dict exists $r limit]} { error "spec: row '$id' has a bench but no limit" }
             set lim [dict get $r limit]

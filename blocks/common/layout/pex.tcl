@@ -36,7 +36,7 @@ namespace eval pex {
     # terminal letter -> contact layer of the npn13G2 drawing
     variable contact {e gemitterc b pbasec c ndiffc}
 }
-# file and number helpers: checks.tcl's
+# file and number procedures: checks.tcl's
 interp alias {} pex::slurp {} flow::slurp
 interp alias {} pex::spit {} flow::spit
 interp alias {} pex::num {} flow::num

@@ -1,6 +1,6 @@
 // amtrell_ctrl -- threshold adaptation controller of the Amtrell limiting amplifier.
 //
-// Nested linear search (brief, issue 6):
+// Nested linear search of the requirements:
 //   1. sweep the middle bank 0..MMAX, keep the code where |ones - zeros| is smallest.
 //      Tie: a later code replaces the best only if ones > zeros there.  When the
 //      whole range sits on one side of the signal (the count saturates, every code

@@ -20,7 +20,7 @@ fT = 5 GHz x |h21| at VCE = 1.0 V; beta = Ic/Ib; self-heating from the model's t
 | wcs | 27 | 274 | 2.30 | 350 | 0.856 | 0.892 | 11.4 | 1.78 |
 | wcs | 125 | 222 | 1.74 | 203 | 0.772 | 0.815 | 11.4 | 1.92 |
 
-BVceo (open-base breakdown, self-heating off) falls to 1.50 V at its lowest (high-beta corner, cold): the brief's rule, every HBT VCE <= 1.5 V up to VDD = 1.65 V, sits at a measured physical limit and is kept as is; the design aims at VCE <= 1.1 V so that the rule holds with margin at every corner. The model's own SOA flag is vce_max = 1.6 V. Self-heating is large (Rth = 11.4 K/mW for Nx=1): a stage device at 0.5 mA and VCE 0.8 V runs a few kelvin hot, so the low-frequency gain of a stage sits about 0.5 dB under its mid-band gain (electrothermal feedback below about 30 MHz); the gain figure is therefore taken as the minimum over 10 MHz to 1 GHz.
+BVceo (open-base breakdown, self-heating off) falls to 1.50 V at its lowest (high-beta corner, cold): the specification's rule, every HBT VCE <= 1.5 V up to VDD = 1.65 V, sits at a measured physical limit and is kept as is; the design aims at VCE <= 1.1 V so that the rule holds with margin at every corner. The model's own SOA flag is vce_max = 1.6 V. Self-heating is large (Rth = 11.4 K/mW for Nx=1): a stage device at 0.5 mA and VCE 0.8 V runs a few kelvin hot, so the low-frequency gain of a stage sits about 0.5 dB under its mid-band gain (electrothermal feedback below about 30 MHz); the gain figure is therefore taken as the minimum over 10 MHz to 1 GHz.
 
 ## 2. One gain stage
 
@@ -80,7 +80,7 @@ Margins at the worst corner (gain against 50 dB, bandwidth against 7 GHz): N = 6
 
 ## 4. Headroom
 
-Per supply, over the grid: the highest HBT VCE (the brief's 1.5 V rule) and the lowest emitter-node voltage of any stage, which is what its tail device gets.
+Per supply, over the grid: the highest HBT VCE (the specification's 1.5 V rule) and the lowest emitter-node voltage of any stage, which is what its tail device gets.
 
 | VDD (V) | max VCE (V) | device | at | min tail node (V) | stage | at |
 |---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ An npn13G2 tail unit (Nx=2 at 0.5 mA, mirrored from an Nx=1 master at 0.25 mA; t
 | PTAT core, amplifier and PMOS mirror diodes (allowance) | 1.1 |
 | offset loop (allowance) | 0.4 |
 | **total** | **28.5** |
-| limit (brief) | 30 |
+| limit (specification) | 30 |
 
 ## 6. Threshold-adjust banks
 
