@@ -111,10 +111,7 @@ proc bwd::sources {c {loop 1}} {
 # Write a deck into build/analysis/bw/<sub>/<name>.sp; returns its path.
 proc bwd::deck {sub name text} {
     variable dir
-    set d [ngspice::rundir [file join $dir $sub]]
-    set f [file join $d $name.sp]
-    set fh [open $f w]; puts $fh $text; puts $fh ".end"; close $fh
-    return $f
+    ngspice::write_deck [file join $dir $sub] $name $text
 }
 
 # ---- control-block pieces -------------------------------------------------
@@ -683,50 +680,9 @@ proc bwd::run {decks {mingain 30}} {
     return [lmap d $decks { dict get $res $d }]
 }
 
-# ngspice::run_many's loop, but a failed deck gives "" in its place and the
-# others keep their results (its log and ngspice::check_log as there).
-proc bwd::_many {decks} {
-    set queue $decks
-    set running 0
-    set out [dict create]
-    set max [ngspice::cores]
-    while {[llength $queue] || $running} {
-        while {[llength $queue] && $running < $max} {
-            set deck [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set dir [file dirname $deck]
-            set cmd [list | env OMP_NUM_THREADS=1 sh -c "cd '$dir' && exec ngspice -b '[file tail $deck]' 2>'[file tail $deck].stderr'"]
-            set ch [open $cmd r]
-            fconfigure $ch -blocking 0
-            set ::ngspice::state($ch) [list $deck ""]
-            fileevent $ch readable [list ::ngspice::_read $ch]
-            incr running
-        }
-        vwait ::ngspice::done
-        set ch $::ngspice::done
-        lassign $::ngspice::state($ch) deck log
-        fconfigure $ch -blocking 1
-        set status 0
-        if {[catch {close $ch} msg opts]} {
-            set ec [dict get $opts -errorcode]
-            if {[lindex $ec 0] eq "CHILDSTATUS"} { set status [lindex $ec 2] }
-            if {[lindex $ec 0] eq "CHILDKILLED"} { set status "killed by [lindex $ec 2]" }
-        }
-        incr running -1
-        if {[file exists $deck.stderr]} {
-            set eh [open $deck.stderr]; append log \n [read $eh]; close $eh
-        }
-        set fh [open $deck.log w]; puts -nonewline $fh $log; close $fh
-        if {[catch {ngspice::check_log $deck $log $status} r]} {
-            if {[string match "*killed*" $status]} { error "$deck: $r" }
-            dict set out $deck ""
-        } else {
-            dict set out $deck $r
-        }
-        unset ::ngspice::state($ch)
-    }
-    return [lmap d $decks { dict get $out $d }]
-}
+# ngspice::run_many in its tolerant form: a failed deck gives "" in its
+# place and the others keep their results.
+proc bwd::_many {decks} { ngspice::run_many $decks 1 }
 
 # The highest wiring resistance at each npn13G2 terminal in the slice, from
 # its report (blocks/la/doc/slice_signoff.md): "collector 35.2 ohm, ...".

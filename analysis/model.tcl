@@ -100,13 +100,7 @@ proc model::header {title c} {
 # Write a deck into build/analysis/<sub>/<name>.sp and return its path.
 proc model::deck {sub name text} {
     variable dir
-    set d [ngspice::rundir [file join $dir $sub]]
-    set f [file join $d $name.sp]
-    set fh [open $f w]
-    puts $fh $text
-    puts $fh ".end"
-    close $fh
-    return $f
+    ngspice::write_deck [file join $dir $sub] $name $text
 }
 
 # One CML gain stage: npn pair (ninst parallel Nx=1 instances per side, for

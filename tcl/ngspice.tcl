@@ -24,6 +24,14 @@ proc ngspice::rundir {dir} {
     return $dir
 }
 
+# Write a deck (text, then .end) as <dir>/<name>.sp in a run folder made
+# by ngspice::rundir; returns its path.
+proc ngspice::write_deck {dir name text} {
+    set f [file join [ngspice::rundir $dir] $name.sp]
+    set fh [open $f w]; puts $fh $text; puts $fh ".end"; close $fh
+    return $f
+}
+
 proc ngspice::cores {} {
     variable jobs
     if {$jobs > 0} { return $jobs }
@@ -65,8 +73,10 @@ proc ngspice::run {deck} {
 
 # Run decks in parallel (ngspice::cores at a time); return a list of result
 # dicts in the order of the decks.  Fails on the first bad deck, after all
-# running ones have finished, with every failing deck named.
-proc ngspice::run_many {decks} {
+# running ones have finished, with every failing deck named; with tolerant
+# set, a deck that fails gives "" in its place and the others keep their
+# results (a deck killed by a signal still fails the call).
+proc ngspice::run_many {decks {tolerant 0}} {
     variable state
     array unset state
     set queue $decks
@@ -105,7 +115,7 @@ proc ngspice::run_many {decks} {
         }
         set fh [open $deck.log w]; puts -nonewline $fh $log; close $fh
         if {[catch {ngspice::check_log $deck $log $status} r]} {
-            lappend errors $r
+            if {$tolerant && ![string match "killed*" $status]} { dict set out $deck "" } else { lappend errors $r }
         } else {
             dict set out $deck $r
         }
